@@ -1,0 +1,170 @@
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+specification = importlib.util.spec_from_file_location("seu", ROOT / "benches" / "seu.py")
+seu = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(seu)
+
+
+class Threshold:
+    def __init__(self, charge):
+        self.charge = charge
+        self.calls = []
+
+    def __call__(self, charge):
+        self.calls.append(charge)
+        return charge >= self.charge
+
+
+# SEARCH
+
+@pytest.mark.parametrize("threshold", [0.37, 7.3, 17.8, 151.0])
+def test_bisection_finds_threshold(threshold):
+    flips = Threshold(threshold)
+    found = seu.bisect_charge(flips, 0.0, 200.0)
+    assert found == pytest.approx(threshold, abs=200.0 / 2 ** 12)
+    assert len(flips.calls) == seu.STEPS + 2
+
+
+def test_bisection_checks_bracket_first():
+    flips = Threshold(5.0)
+    seu.bisect_charge(flips, 0.0, 100.0, steps=4)
+    assert flips.calls[:2] == [100.0, 0.0]
+
+
+def test_never_flipping_node_reports_cap():
+    flips = Threshold(float("inf"))
+    assert seu.bisect_charge(flips, 0.0, 356.0) == 356.0
+    assert flips.calls == [356.0]
+
+
+def test_flip_without_charge_reports_lower_bound():
+    assert seu.bisect_charge(Threshold(-1.0), 0.0, 356.0) == 0.0
+
+
+@pytest.mark.parametrize("charges, worst", [
+    ({"a": 18.5, "b": 30.0, "c": 356.0, "d": 356.0}, "a"),
+    ({"a": 356.0, "b": 356.0, "c": 30.0, "d": 18.5}, "d"),
+    ({"a": 30.0, "b": 18.5, "c": 356.0, "d": 356.0}, "b"),
+    ({"a": 356.0, "b": 356.0, "c": 18.5, "d": 30.0}, "c"),
+])
+def test_worst_node_is_lowest_charge(charges, worst):
+    assert seu.worst_node(charges) == worst
+
+
+def test_worst_node_needs_charges():
+    with pytest.raises(ValueError):
+        seu.worst_node({})
+
+
+# FLIP JUDGEMENT
+
+def test_kept_state_is_no_upset():
+    finals = {"a": 0.01, "b": 1.19, "c": 1.18, "d": 0.02}
+    assert not seu.upset(finals, seu.QUATRO_LEVELS[0], 1.2)
+
+
+def test_flipped_state_is_upset():
+    finals = {"a": 1.19, "b": 0.01, "c": 0.02, "d": 1.18}
+    assert seu.upset(finals, seu.QUATRO_LEVELS[0], 1.2)
+    assert not seu.upset(finals, seu.QUATRO_LEVELS[1], 1.2)
+
+
+def test_single_wrong_node_is_upset():
+    finals = {"a": 0.01, "b": 1.19, "c": 0.4, "d": 0.02}
+    assert seu.upset(finals, seu.QUATRO_LEVELS[0], 1.2)
+
+
+def test_six_t_judgement():
+    assert not seu.upset({"q": 0.0, "qb": 1.08}, seu.SIX_T_LEVELS[0], 1.08)
+    assert seu.upset({"q": 1.08, "qb": 0.0}, seu.SIX_T_LEVELS[0], 1.08)
+
+
+def test_missing_node_level_raises():
+    with pytest.raises(seu.SimulationError):
+        seu.upset({"a": 0.0, "b": 1.2, "c": 1.2}, seu.QUATRO_LEVELS[0], 1.2)
+
+
+# INJECTION
+
+def test_peak_current_carries_charge():
+    assert seu.peak_current(40.0) == pytest.approx(1e-3)
+
+    steps = 200000
+    width = 2e-9 / steps
+    peak = seu.peak_current(17.8)
+    charge = sum(peak * (pow(2.718281828459045, -t / seu.TAU_FALL) - pow(2.718281828459045, -t / seu.TAU_RISE))
+                 for t in (width * (k + 0.5) for k in range(steps))) * width
+    assert charge == pytest.approx(17.8e-15, rel=1e-3)
+
+
+def test_strike_direction():
+    upward = seu.strike_deck("t", "h.sp", "n.sp", "quatro10t", "a", 0, 10.0, True, None)
+    downward = seu.strike_deck("t", "h.sp", "n.sp", "quatro10t", "b", 0, 10.0, False, None)
+    assert "IINJ 0 xcell.a exp(0 2.500000e-04" in upward
+    assert "IINJ xcell.b 0 exp(0 2.500000e-04" in downward
+
+
+def test_collapsed_rail_returns_before_judgement():
+    deck = seu.strike_deck("t", "h.sp", "n.sp", "quatro10t", "a", 0, 1.0, True, 0.45)
+    rail = next(line for line in deck.splitlines() if line.startswith("VDDC"))
+    assert " 0.45 " in rail and rail.endswith("{vdd})")
+    assert seu.RAIL_FALL + seu.RAIL_EDGE < seu.STRIKE_TIME < seu.RAIL_RISE
+    assert seu.RAIL_RISE + seu.RAIL_EDGE < seu.JUDGE_TIME < seu.STOP_TIME
+
+
+# NGSPICE OUTPUT
+
+def test_good_output_is_read():
+    text = (CASES / "seu_good.log").read_text()
+    values = seu.read_measures(text, ["final_a", "final_b", "final_c", "final_d"])
+    assert values == {"final_a": pytest.approx(1.884259e-06), "final_b": pytest.approx(1.319992),
+                      "final_c": pytest.approx(1.319868), "final_d": pytest.approx(1.757060e-07)}
+    finals = {name[-1]: value for name, value in values.items()}
+    assert not seu.upset(finals, seu.QUATRO_LEVELS[0], 1.32)
+    assert seu.upset(finals, seu.QUATRO_LEVELS[1], 1.32)
+
+
+@pytest.mark.parametrize("case", ["seu_failed_measure.log", "seu_garbled.log", "seu_aborted.log",
+                                  "seu_truncated.log", "seu_empty.log"])
+def test_bad_output_raises(case):
+    text = (CASES / case).read_text()
+    with pytest.raises(seu.SimulationError):
+        seu.read_measures(text, ["final_a", "final_b", "final_c", "final_d"])
+
+
+def test_repeated_measure_raises():
+    with pytest.raises(seu.SimulationError):
+        seu.read_measures("final_a = 1.0\nfinal_a = 0.0\n", ["final_a"])
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "1.2.3", "-", "1.2V"])
+def test_garbled_number_raises(value):
+    with pytest.raises(seu.SimulationError):
+        seu.read_measures(f"final_a = {value}\n", ["final_a"])
+
+
+def test_silent_simulator_raises(tmp_path):
+    deck = tmp_path / "silent.sp"
+    deck.write_text("silent\n.end\n")
+    with pytest.raises(seu.SimulationError):
+        seu.run_deck(deck, ["final_a"], simulator="true")
+
+
+def test_failing_simulator_raises(tmp_path):
+    deck = tmp_path / "failing.sp"
+    deck.write_text("failing\n.end\n")
+    with pytest.raises(seu.SimulationError):
+        seu.run_deck(deck, ["final_a"], simulator="false")
+
+
+def test_missing_simulator_raises(tmp_path):
+    deck = tmp_path / "missing.sp"
+    deck.write_text("missing\n.end\n")
+    with pytest.raises(seu.SimulationError):
+        seu.run_deck(deck, ["final_a"], simulator=str(tmp_path / "no_such_simulator"))
