@@ -14,3 +14,26 @@ build/ctrl/reiquad_ctrl.v build/ctrl/reiquad_ctrl.json &: rtl/reiquad_ctrl.sv sy
 
 build/ctrl/reiquad_ctrl.sp: build/ctrl/reiquad_ctrl.json synth/netlist_to_spice.py
 	python3 synth/netlist_to_spice.py $< $(STDCELL_SPICE) $@
+
+# ARRAY DECKS
+.PHONY: all decks sim test
+all: ctrl decks
+
+decks: benches/array_rw.sp benches/array_distinct.sp
+
+benches/array_rw.sp benches/array_distinct.sp &: benches/make_array_decks.py benches/pattern.py
+	python3 benches/make_array_decks.py
+
+# MAIN JOB: the whole macro at typical
+sim: ctrl decks
+	signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0
+
+# WHAT CI RUNS
+test: ctrl decks
+	python3 -m pytest -q tests
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; \
+	exit $$status

@@ -57,9 +57,9 @@ def judge(cycles, values, vdd):
             continue
         before = held[index - 1]
         for bit in range(pattern.BITS):
-            if before is None or (before >> bit & 1) != (cycle.data >> bit & 1):
+            if before is not None and (before >> bit & 1) != (cycle.data >> bit & 1):
                 delay = values.get(f"c2q_{index}_{bit}", math.nan)
-                if math.isnan(delay):
+                if math.isnan(delay) or delay >= pattern.PERIOD_NS * 1e-9:
                     missing_edges += 1
                 else:
                     delays.append(delay)

@@ -47,7 +47,7 @@ def inputs(cycles):
 def measures(cycles):
     """The .control lines that measure each cycle, named for array_check.py."""
     lines = ["let half = v(vdd)[0] / 2"]
-    lines += [f"let split{slice} = v(xdut.xt{slice}.dl) - v(xdut.xt{slice}.dlb)" for slice in range(pattern.BITS)]
+    lines += [f"let split{slice} = v(xdut.xcore.xt{slice}.dl) - v(xdut.xcore.xt{slice}.dlb)" for slice in range(pattern.BITS)]
     held = pattern.expected_q(cycles)
     first_read = next(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
     for index, cycle in enumerate(cycles):
@@ -59,19 +59,19 @@ def measures(cycles):
             continue
         before = held[index - 1]
         for bit in range(pattern.BITS):
-            if before is None or (before >> bit & 1) != (cycle.data >> bit & 1):
+            if before is not None and (before >> bit & 1) != (cycle.data >> bit & 1):
                 lines.append(f"meas tran c2q_{index}_{bit} trig v(clk) val=$&half rise=1 td={edge - 1:g}n "
                              f"targ v(q{bit}) val=$&half cross=1 td={edge:g}n")
         for slice in range(pattern.BITS):
-            lines.append(f"meas tran split_{index}_{slice} find split{slice} when v(xdut.se)=$&half rise=1 td={edge:g}n")
+            lines.append(f"meas tran split_{index}_{slice} find split{slice} when v(xdut.xcore.se)=$&half rise=1 td={edge:g}n")
             for line in ("dl", "dlb"):
-                lines.append(f"meas tran {line}_{index}_{slice} find v(xdut.xt{slice}.{line}) "
-                             f"when v(xdut.wl{cycle.row})=$&half rise=1 td={edge:g}n")
+                lines.append(f"meas tran {line}_{index}_{slice} find v(xdut.xcore.xt{slice}.{line}) "
+                             f"when v(xdut.xcore.wl{cycle.row})=$&half rise=1 td={edge:g}n")
     for row in range(16):
         windows = [(pattern.clock_edge_ns(index), pattern.clock_edge_ns(index + 1)) for index, cycle in enumerate(cycles)
                    if cycle.kind in ("write", "read") and cycle.row == row]
         selected = " + ".join(f"(time ge {start:g}n) * (time lt {stop:g}n)" for start, stop in windows) or "0"
-        lines.append(f"let wlpk_{row} = vecmax(v(xdut.wl{row}) * (1 - ({selected})))")
+        lines.append(f"let wlpk_{row} = vecmax(v(xdut.xcore.wl{row}) * (1 - ({selected})))")
         lines.append(f"print wlpk_{row}")
     return lines
 
@@ -95,8 +95,8 @@ def deck(name, count=None):
     out += ["", "* MACRO", f"xdut {ports} vdd 0 reiquad", "", "* Q LOADS: a kit input and 10 fF each"]
     for bit in range(pattern.BITS):
         out += [f"xl{bit} ql{bit} q{bit} vdd 0 sg13g2_inv_1", f"cq{bit} q{bit} 0 10f"]
-    saved = ["vdd", "clk", "xdut.se", *(f"q{bit}" for bit in range(8)), *(f"xdut.wl{row}" for row in range(16)),
-             *(f"xdut.xt{slice}.{line}" for slice in range(8) for line in ("dl", "dlb"))]
+    saved = ["vdd", "clk", "xdut.xcore.se", *(f"q{bit}" for bit in range(8)), *(f"xdut.xcore.wl{row}" for row in range(16)),
+             *(f"xdut.xcore.xt{slice}.{line}" for slice in range(8) for line in ("dl", "dlb"))]
     out += ["", "* A whole-macro run is CPU-bound: looser truncation and relative tolerance than the cell benches.",
             ".option reltol=1e-3 trtol=20",
             f".tran 0.2n {stop:g}n", ".control", "save " + " ".join(saved), "run", "rusage totaltime",
