@@ -6,8 +6,7 @@ import sys
 import pattern
 
 HERE = pathlib.Path(__file__).resolve().parent
-EDGE_NS = 0.1
-SETUP_NS = 3.0  # inputs move this long before CLK rises, after the latches have opened
+EDGE_NS = pattern.EDGE_NS
 BLOCKS = ("ctl", "dec", "tim", "io", "sa", "cell")
 TILE_ROWS = 4
 CELLS = pattern.WORDS * pattern.BITS
@@ -55,29 +54,8 @@ def window_ns():
     return start, start + 2 * WINDOW_PAIRS * pattern.PERIOD_NS
 
 
-def pwl(levels, times):
-    """A PWL source that steps between 0 and 1 (times vdd) at the given times."""
-    points, level = [(0.0, levels[0])], levels[0]
-    for time, new in zip(times, levels):
-        if new != level:
-            points += [(time, level), (time + EDGE_NS, new)]
-            level = new
-    return "pwl(" + " ".join(f"{time:g}n {{{value}*vdd}}" for time, value in points) + ")"
 
 
-def input_levels(cycles):
-    """Level of every input in each cycle, and the times at which they move."""
-    times = [0.0] + [pattern.clock_edge_ns(index) - SETUP_NS for index in range(1, len(cycles))]
-    levels = {"rst_n": [0] + [1] * (len(cycles) - 1)}
-    levels["en"] = [int(cycle.kind in ("write", "read")) for cycle in cycles]
-    levels["we"] = [int(cycle.kind == "write") for cycle in cycles]
-    for bit in range(5):
-        levels[f"a{bit}"] = [(cycle.word >> bit) & 1 for cycle in cycles]
-    for bit in range(pattern.BITS):
-        levels[f"d{bit}"] = [(cycle.data >> bit) & 1 if cycle.kind == "write" else 0 for cycle in cycles]
-    reset_times = list(times)
-    reset_times[1] = pattern.clock_edge_ns(0) + pattern.PERIOD_NS / 2
-    return levels, times, reset_times
 
 
 def cell_prefix(word, slice):
@@ -132,7 +110,7 @@ def supplies():
 
 
 def drivers(cycles, clock_pulses):
-    levels, times, reset_times = input_levels(cycles)
+    levels, times, reset_times = pattern.input_levels(cycles)
     if clock_pulses:
         clock = (f"pulse(0 {{vdd}} {pattern.FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
                  f"{pattern.PERIOD_NS / 2 - EDGE_NS:g}n {pattern.PERIOD_NS:g}n)")
@@ -140,7 +118,7 @@ def drivers(cycles, clock_pulses):
         clock = "dc 0"
     lines = ["* INPUTS THROUGH KIT DRIVERS", f"VCLK clk_s 0 {clock}", "xbclk clk clk_s vbench 0 sg13g2_buf_2"]
     for port, values in levels.items():
-        lines.append(f"V{port.upper()} {port}_s 0 {pwl(values, reset_times if port == 'rst_n' else times)}")
+        lines.append(f"V{port.upper()} {port}_s 0 {pattern.pwl(values, reset_times if port == 'rst_n' else times)}")
         lines.append(f"xb{port} {port} {port}_s vbench 0 sg13g2_buf_2")
     return lines
 

@@ -5,6 +5,8 @@ import dataclasses
 WORDS = 32
 BITS = 8
 PERIOD_NS = 10.0
+EDGE_NS = 0.1  # input and clock edges of the benches
+SETUP_NS = 3.0  # inputs move this long before CLK rises, after the latches have opened
 FIRST_EDGE_NS = 10.0  # CLK rises at FIRST_EDGE_NS + k * PERIOD_NS for cycle k
 
 
@@ -62,3 +64,29 @@ def expected_q(cycles):
             held = cycle.data
         found.append(held)
     return found
+
+
+def pwl(levels, times):
+    """A PWL source that steps between 0 and 1 (times vdd) at the given times."""
+    points, level = [(0.0, levels[0])], levels[0]
+    for time, new in zip(times, levels):
+        if new != level:
+            points += [(time, level), (time + EDGE_NS, new)]
+            level = new
+    return "pwl(" + " ".join(f"{time:g}n {{{value}*vdd}}" for time, value in points) + ")"
+
+
+def input_levels(cycles):
+    """Level of every input in each cycle, the times at which they move, and the reset's own times."""
+    times = [0.0] + [clock_edge_ns(index) - SETUP_NS for index in range(1, len(cycles))]
+    levels = {"rst_n": [0 if cycle.kind == "reset" else 1 for cycle in cycles]}
+    levels["en"] = [int(cycle.kind in ("write", "read")) for cycle in cycles]
+    levels["we"] = [int(cycle.kind == "write") for cycle in cycles]
+    for bit in range(5):
+        levels[f"a{bit}"] = [(cycle.word >> bit) & 1 for cycle in cycles]
+    for bit in range(BITS):
+        levels[f"d{bit}"] = [(cycle.data >> bit) & 1 if cycle.kind == "write" else 0 for cycle in cycles]
+    # reset is released half way through the reset cycle
+    reset_times = list(times)
+    reset_times[1] = clock_edge_ns(0) + PERIOD_NS / 2
+    return levels, times, reset_times

@@ -37,8 +37,8 @@ XQ7 su1 wden_n vdd vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0
 * RAIL ASSIST, column 0
 xna0 off0_n wa sel0 vdd vss sg13g2_nand2_1
 xia0 off0 off0_n vdd vss sg13g2_inv_1
-XH0 vddc0 off0 vdd vdd sg13_lv_pmos w=2.00u l=0.13u mm_ok=0  $ header: rail of 16 cells back from 0.5 V in about 0.2 ns
-XS0 vddc0 off0 sc0 vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0  $ pulls the rail down at once when the header opens
+XH0 vddc0 off0 vdd vdd sg13_lv_pmos w=2.00u l=0.13u mm_ok=0  $ header: the rail of 16 cells is 95% back 1.6 ns after wa falls at tt; the cells' high nodes follow it
+XS0 vddc0 off0 sc0 vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0  $ pulls the rail to about 0.65 V within the 5 ns of CLK high at tt
 XC0 sc0 vddc0 vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0  $ diode: the pull stops about Vtn above ground
 
 * RAIL ASSIST, column 1

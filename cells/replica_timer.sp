@@ -61,7 +61,7 @@ XN3 vss rdl vss vss sg13_lv_nmos w=4.00u l=0.30u mm_ok=0  $ SA input gate
 CD0 rdl vss 5f  $ estimate: data line
 
 * SE DETECTOR
-XP2 se_raw rdl vdd vdd sg13_lv_pmos w=2.00u l=0.13u mm_ok=0  $ skewed high, fires a few hundred mV down
+XP2 se_raw rdl vdd vdd sg13_lv_pmos w=2.00u l=0.13u mm_ok=0  $ skewed high, yet SE comes only when the replica data line is near 0.3 V at tt
 XN4 se_raw rdl vss vss sg13_lv_nmos w=0.30u l=0.13u mm_ok=0
 xb2 se se_raw vdd vss sg13g2_buf_8
 .ends

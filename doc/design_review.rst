@@ -22,7 +22,7 @@ First review
        D down against a fully on P4, and the old value returns when CLK falls.
      - high
      - Column rail assist: the written column's vddc collapses while CLK is high and returns while the word line
-       and the drivers still hold the cell, which is what completes the write (see doc/failures.md). P3 and P4 are
+       and the drivers still hold the cell, which is what completes the write (see Design failures). P3 and P4 are
        minimum width with L of 1 um.
      - write_margin bench (transient, 30 samples, every corner), run at sf_cold and ss_cold with 30 samples;
        the inverse pass of array_rw at every corner.
@@ -47,7 +47,7 @@ First review
      - The array deck saves only its measured nets and runs with looser truncation tolerances. rw_typical shares the
        typical runs of rw_corners.
      - CPU time of each bench in the README's results table and the CI log. The 15-minute budget is not met yet and
-       stands in signoff/pending.
+       stands in the pending list.
    * - DR5
      - The power margin is mostly gone.
      - medium
@@ -74,7 +74,7 @@ First review
      - low
      - Each node is struck from the state in which it holds 0, the search stops at 20 times the 6T charge and
        reports the cap, and the bench prints the node that set the minimum.
-     - seu bench; tests/test_seu.py (a case that flips, one that never does, garbled input).
+     - seu bench, and the tests of its search code (a case that flips, one that never does, garbled input).
    * - DR10
      - The offset and split budgets named the wrong worst corner and window.
      - low
@@ -84,7 +84,7 @@ First review
      - The drawn tile's DRC and LVS were not in CI.
      - low
      - The tile gets signoff/tile.toml of kind analog once it is drawn.
-     - Not built yet: the tile layout stands in signoff/pending.
+     - Not built yet: the tile layout stands in the pending list.
 
 Second review
 -------------
@@ -101,10 +101,10 @@ Second review
      - The 15 unwritten cells of a written column hold their data on the collapsed rail, where their 0-to-1
        critical charge is a fraction of the 6T cell's.
      - seu prints qcrit_collapsed_ratio with vddc held at the collapsed level through a 5 ns window.
-     - Holds for the design: the row qcrit_collapsed is unmet and listed in signoff/pending.
+     - Holds for the design: the row qcrit_collapsed is unmet and listed in the pending list.
    * - R2
      - The input latches open at CLK fall while the old word line is still high.
-     - The latches, PRE_N and WDEN wait for the dummy word line (rtl/reiquad_ctrl.sv, cells/replica_timer.sp).
+     - The latches, PRE_N and WDEN wait for the dummy word line (reiquad_ctrl and replica_timer).
      - Fixed. array_rw measures the unselected word line peak (row wl_unselected_peak).
    * - R3
      - The checkerboard gives every word 00 or FF, so dead address bits or crossed data bits pass.
@@ -114,7 +114,8 @@ Second review
      - The write margin bench left out the cells and wire that load vddc, so the rail collapsed too fast.
      - write_margin carries all 16 cells of the column and the wire estimates on vddc and the bit lines, and the
        rail assist has a defined pull-down to about Vtn.
-     - Fixed in the bench and in column_io.
+     - Fixed in the bench and in column_io. The bench then found no figure at ff_hot with mismatch (see Design
+       failures), which stays in the pending list.
    * - R5
      - The write margin was measured in one direction only.
      - write_margin measures writing 0 and writing 1 in each sample and prints the smaller.

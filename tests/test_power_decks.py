@@ -128,8 +128,8 @@ def test_bench_supplies_are_apart_from_the_macro():
 
 
 def test_pwl_steps_once_per_change():
-    assert decks.pwl([0, 1, 1, 0], [0.0, 7.0, 17.0, 27.0]) == "pwl(0n {0*vdd} 7n {0*vdd} 7.1n {1*vdd} 27n {1*vdd} 27.1n {0*vdd})"
-    assert decks.pwl([1, 1], [0.0, 7.0]) == "pwl(0n {1*vdd})"
+    assert pattern.pwl([0, 1, 1, 0], [0.0, 7.0, 17.0, 27.0]) == "pwl(0n {0*vdd} 7n {0*vdd} 7.1n {1*vdd} 27n {1*vdd} 27.1n {0*vdd})"
+    assert pattern.pwl([1, 1], [0.0, 7.0]) == "pwl(0n {1*vdd})"
 
 
 # MEASUREMENTS IN NGSPICE

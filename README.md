@@ -44,7 +44,45 @@ to VDD - Vtn through its access device, pull D down at 1.08 V and -40 C.
 Figures are from the schematic with estimated wire loads (no block is drawn yet). Each names the run that made it.
 CPU is one run of the bench at one corner on this machine.
 
-RESULTS_TABLE
+| Row | Limit | Worst so far | Where | Source | Run | CPU of one run | Status |
+|---|---|---|---|---|---|---|---|
+| rw_typical | 0 bit errors | 0 | tt, 2 samples | schematic | CI | 40 min (tt, mismatch) | met |
+| rw_corners | 0 bit errors | 0 | tt, ss_cold, ff_hot, sf_cold (fs_hot in CI) | schematic, tile not extracted | CI | 40 min (ss_cold) | met on the schematic |
+| clk_to_q | at most 5 ns | 1.80 ns | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
+| wl_unselected_peak | at most 108 mV | 100.9 mV, mostly the power-up ramp | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
+| rw_distinct | 0 bit errors | in CI | tt | schematic | CI | about 20 min (tt) | in CI |
+| read_snm | at least 100 mV | 137.3 mV | ff_hot, 30 samples | schematic | S3 | 2.6 s (tt) | met |
+| write_margin | at least 200 mV | 283.7 mV; no figure at ff_hot with mismatch | ss_cold, 30 samples | schematic | S4 | 100 s (ss_cold, 2 mV steps) | open |
+| sa_offset_sigma | at most 10 mV | 16.05 mV | ff_hot, 30 samples | schematic | S5 | 28 s (tt) | open |
+| bitline_split | at least 20 mV | 436 mV | ss_cold | schematic | S6 | 2 min (tt) | met |
+| sense margin (goal) | at least 20 mV | 340 mV | 436 - 6 x 16.05 | schematic | S5, S6 | | met |
+| qcrit_ratio | at least 1.5 | 1.97 | ss_cold | schematic | S7 | 35 s (tt, 78 runs) | met |
+| strike_10x | 0 flips | 0 | every corner | schematic | S7 | shared with qcrit_ratio | met |
+| qcrit_collapsed | at least 1.5 | 0.73 | ff_hot, rail at 0.45 V | schematic | S7 | shared with qcrit_ratio | open |
+| power | at most 0.2 mW | 0.422 mW | tt | schematic | S8 | 4.5 min (tt) | open |
+| retention_leakage (stretch) | at most 3 nA a bit | 77.5 nA | ff_hot | schematic | S9 | 30 s (ff_hot) | unmet, stretch |
+| model_split | at most 10% | | | model | | | not built |
+| model_read_fail (stretch) | below 1e-9 | | | model | | | not built |
+| logic_bench, logic_reset | 0 | | | | | | not built |
+| route_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | | | | | | not built |
+
+Runs:
+
+- CI: the CI run of this landing (`make test` in a fresh clone), whose array runs gave the figures above. A plain
+  array run at tt without mismatch (`signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0`, with
+  trtol 20 then) took 28 CPU minutes, with 0 errors and 1.13 ns from clock to Q.
+- S3: `signoff sim signoff/reiquad.toml snm --corner C` at every corner, 30 samples.
+- S4: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at ss_cold and sf_cold (284.8 mV
+  worst there), and `--samples 4` at ff_hot. The bench now bisects to 8 mV.
+- S5: `signoff sim signoff/reiquad.toml sa_offset --corner C --samples 30` at every corner (12.0 mV at tt).
+- S6: `signoff sim signoff/reiquad.toml read_split --corner C` at every corner (544 mV at tt).
+- S7: `signoff sim signoff/reiquad.toml seu --corner tt,ss_cold,ff_hot,sf_cold,fs_hot`.
+- S8: `signoff sim signoff/reiquad.toml power --corner tt`.
+- S9: `signoff sim signoff/reiquad.toml leakage --corner ff_hot` (2.14 nA a bit at tt).
+
+The word line peak is taken over the whole run, power-up ramp included; outside the ramp it was 19 to 25 mV in the
+earlier runs that started from an operating point. The array run's cost is over the plan's 15 CPU minutes and the
+CI run over its 60 minutes; both stand in signoff/pending.
 
 ## Use
 
