@@ -51,8 +51,8 @@ CPU is one run of the bench at one corner on this machine.
 | clk_to_q | at most 5 ns | 1.80 ns | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
 | wl_unselected_peak | at most 108 mV | 100.9 mV, mostly the power-up ramp | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
 | rw_distinct | 0 bit errors | in CI | tt | schematic | CI | about 20 min (tt) | in CI |
-| read_snm | at least 100 mV | 137.3 mV | ff_hot, 30 samples | schematic | S3 | 2.6 s (tt) | met |
-| write_margin | at least 200 mV | 283.7 mV; no figure at ff_hot with mismatch | ss_cold, 30 samples | schematic | S4 | 100 s (ss_cold, 2 mV steps) | open |
+| read_snm | at least 100 mV | 117.9 mV | ff_hot, 30 samples | schematic | CI | 2.6 s (tt) | met |
+| write_margin | at least 200 mV | 282.7 mV; no figure at ff_hot with mismatch | ss_cold, 30 samples | schematic | CI | about 60 s (ss_cold) | open |
 | sa_offset_sigma | at most 10 mV | 16.05 mV | ff_hot, 30 samples | schematic | S5 | 28 s (tt) | open |
 | bitline_split | at least 20 mV | 436 mV | ss_cold | schematic | S6 | 2 min (tt) | met |
 | sense margin (goal) | at least 20 mV | 340 mV | 436 - 6 x 16.05 | schematic | S5, S6 | | met |
@@ -71,7 +71,6 @@ Runs:
 - CI: the CI run of this landing (`make test` in a fresh clone), whose array runs gave the figures above. A plain
   array run at tt without mismatch (`signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0`, with
   trtol 20 then) took 28 CPU minutes, with 0 errors and 1.13 ns from clock to Q.
-- S3: `signoff sim signoff/reiquad.toml snm --corner C` at every corner, 30 samples.
 - S4: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at ss_cold and sf_cold (284.8 mV
   worst there), and `--samples 4` at ff_hot. The bench now bisects to 8 mV.
 - S5: `signoff sim signoff/reiquad.toml sa_offset --corner C --samples 30` at every corner (12.0 mV at tt).
