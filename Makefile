@@ -29,11 +29,13 @@ sim: ctrl decks
 	signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0
 
 # WHAT CI RUNS
+# A quarter more simulations than cores: the ten array runs then start together, and the short
+# benches do not wait behind a second wave of them.
 test: ctrl decks
 	python3 -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $$(( $$(nproc) * 5 / 4 )) $$config || status=1; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
