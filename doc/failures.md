@@ -41,6 +41,9 @@ device evaluation), which scales to about 27 minutes for the 130 cycles of array
   half the iterations of 1e-4); reltol 2e-3 (17% less CPU, but the split at SE moved by 50 mV); trtol 50 (10% less,
   split moved by 90 mV); trapezoidal integration (no gain); abstol 1e-10 and vntol 1e-5 (no gain). The circuit
   and the pattern are unchanged. The budget stays open in signoff/pending with the measured figure.
+- Later, with the power-up start and trtol back at 7 (see below), one run with mismatch took about 40 CPU minutes
+  at tt and at ss_cold in the CI run, whose ten array runs alone fill eight cores for 40 minutes and two more for
+  another 40. CI now runs a quarter more simulations than cores so that all ten start together.
 
 ## The array run failed to start at sf_cold and stopped at fs_hot
 
