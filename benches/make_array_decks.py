@@ -15,10 +15,6 @@ TITLES = {
 }
 
 
-
-
-
-
 def measures(cycles):
     """The .control lines that measure each cycle, named for array_check.py."""
     lines = ["let half = vecmax(v(vdd)) / 2"]

@@ -54,10 +54,6 @@ def window_ns():
     return start, start + 2 * WINDOW_PAIRS * pattern.PERIOD_NS
 
 
-
-
-
-
 def cell_prefix(word, slice):
     """Hierarchical name of one cell inside the core."""
     row, column = word >> 1, word & 1
