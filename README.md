@@ -47,7 +47,7 @@ CPU is one run of the bench at one corner on this machine.
 | Row | Limit | Worst so far | Where | Source | Run | CPU of one run | Status |
 |---|---|---|---|---|---|---|---|
 | rw_typical | 0 bit errors | 0 | tt, 2 samples | schematic | CI | 40 min (tt, mismatch) | met |
-| rw_corners | 0 bit errors | 0 | tt, ss_cold, ff_hot, sf_cold (fs_hot in CI) | schematic, tile not extracted | CI | 40 min (ss_cold) | met on the schematic |
+| rw_corners | 0 bit errors | 0 | every corner, 2 samples each | schematic, tile not extracted | CI | 40 min (ss_cold) | met on the schematic |
 | clk_to_q | at most 5 ns | 1.80 ns | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
 | wl_unselected_peak | at most 108 mV | 100.9 mV, mostly the power-up ramp | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
 | rw_distinct | 0 bit errors | in CI | tt | schematic | CI | about 20 min (tt) | in CI |
