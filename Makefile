@@ -1,4 +1,6 @@
-PDK_ROOT ?= /opt/pdk
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
 export PDK_ROOT
 
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -15,9 +17,19 @@ build/ctrl/reiquad_ctrl.v build/ctrl/reiquad_ctrl.json &: rtl/reiquad_ctrl.sv sy
 build/ctrl/reiquad_ctrl.sp: build/ctrl/reiquad_ctrl.json synth/netlist_to_spice.py
 	python3 synth/netlist_to_spice.py $< $(STDCELL_SPICE) $@
 
+# TILE SCHEMATIC
+# signoff reads the tile as one file that holds its cells' subcircuits too.
+TILE_CELLS = cells/quatro10t.sp cells/column_io.sp cells/sense_amp.sp cells/tile.sp
+
+tile: build/tile/tile.sp
+
+build/tile/tile.sp: $(TILE_CELLS)
+	mkdir -p build/tile
+	cat $(TILE_CELLS) > $@
+
 # ARRAY DECKS
-.PHONY: all decks sim test
-all: ctrl decks
+.PHONY: all decks sim test tile
+all: ctrl tile decks
 
 decks: benches/array_rw.sp benches/array_distinct.sp
 
@@ -25,17 +37,27 @@ benches/array_rw.sp benches/array_distinct.sp &: benches/make_array_decks.py ben
 	python3 benches/make_array_decks.py
 
 # MAIN JOB: the whole macro at typical
+# The run prints every per-cycle measure, so the figures that the rows judge are printed again at the end,
+# from what the deck's check wrote into the run folder.
+SIM_OUT = build/sim
+SIM_FIGURES = bit_errors missing_q_edges clk_to_q_ns split_min_mv wl_unselected_peak_mv
+
 sim: ctrl decks
-	signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0
+	signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0 -j 1 --out $(SIM_OUT)
+	@echo "array_rw at tt, from $(SIM_OUT)/spec/array_rw/tt/post.log:"
+	@for name in $(SIM_FIGURES); do \
+	  grep -E "^$$name = " $(SIM_OUT)/spec/array_rw/tt/post.log || { echo "$$name: no figure"; exit 1; }; \
+	done
 
 # WHAT CI RUNS
-# A quarter more simulations than cores: the ten array runs then start together, and the short
-# benches do not wait behind a second wave of them.
-test: ctrl decks
+# signoff starts runs in the order of the rows, so the ten array runs come first and rw_distinct last.
+# Two and a half simulations a core let the short benches run beside the array runs, so that
+# rw_distinct starts long before they end instead of running alone at the end.
+test: ctrl tile decks
 	python3 -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run -j $$(( $$(nproc) * 5 / 4 )) $$config || status=1; \
+	  signoff run -j $$(( $$(nproc) * 5 / 2 )) $$config || status=1; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status

@@ -38,11 +38,18 @@ def measures(cycles):
             for line in ("dl", "dlb"):
                 lines.append(f"meas tran {line}_{index}_{slice} find v(xdut.xcore.xt{slice}.{line}) "
                              f"when v(xdut.xcore.wl{cycle.row})=$&half rise=1 td={edge:g}n")
+    return lines + word_line_peaks(cycles)
+
+
+def word_line_peaks(cycles, word_line="xdut.xcore.wl{row}"):
+    """The .control lines that print the peak of each word line outside the cycles that select its row."""
+    # The peaks start at the release of RST_N, so that the supply's ramp from zero under uic is left out.
+    lines = ["meas tran awake when v(rst_n)=$&half rise=1"]
     for row in range(16):
         windows = [(pattern.clock_edge_ns(index), pattern.clock_edge_ns(index + 1)) for index, cycle in enumerate(cycles)
                    if cycle.kind in ("write", "read") and cycle.row == row]
         selected = " + ".join(f"(time ge {start:g}n) * (time lt {stop:g}n)" for start, stop in windows) or "0"
-        lines.append(f"let wlpk_{row} = vecmax(v(xdut.xcore.wl{row}) * (1 - ({selected})))")
+        lines.append(f"let wlpk_{row} = vecmax(v({word_line.format(row=row)}) * (time ge awake) * (1 - ({selected})))")
         lines.append(f"print wlpk_{row}")
     return lines
 
@@ -69,10 +76,10 @@ def deck(name, count=None):
     out += ["", "* MACRO", f"xdut {ports} vdd 0 reiquad", "", "* Q LOADS: a kit input and 10 fF each"]
     for bit in range(pattern.BITS):
         out += [f"xl{bit} ql{bit} q{bit} vdd 0 sg13g2_inv_1", f"cq{bit} q{bit} 0 10f"]
-    saved = ["vdd", "clk", "xdut.xcore.se", *(f"q{bit}" for bit in range(8)), *(f"xdut.xcore.wl{row}" for row in range(16)),
+    saved = ["vdd", "clk", "rst_n", "xdut.xcore.se", *(f"q{bit}" for bit in range(8)), *(f"xdut.xcore.wl{row}" for row in range(16)),
              *(f"xdut.xcore.xt{slice}.{line}" for slice in range(8) for line in ("dl", "dlb"))]
     out += ["", "* A whole-macro run is CPU-bound: a looser relative tolerance than the cell benches.",
-            ".option reltol=1e-3",
+            ".option reltol=1e-3", ".option klu",
             f".tran 0.2n {stop:g}n uic", ".control", "save " + " ".join(saved), "run", "rusage totaltime",
             *measures(cycles), ".endc", ".end"]
     return "\n".join(out) + "\n"

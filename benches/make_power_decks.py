@@ -196,6 +196,8 @@ def power_deck():
     out = header("reiquad power: alternating writes and reads at 100 MHz")
     out += supplies() + [""] + drivers(cycles, True) + [""] + macro() + [""] + initial_states(INITIAL_Q)
     out += ["", "* A whole-macro run is CPU-bound: looser truncation and relative tolerance than the cell benches.",
+            "* The default solver, not KLU: with KLU this run stopped at 48 ns with a timestep too small after",
+            "* 29 CPU minutes, where the whole run takes under 5 minutes without it.",
             ".option reltol=1e-3 trtol=20", f".tran 0.2n {stop + 0.5:g}n uic", ".control",
             "save vdd " + " ".join(f"q{bit}" for bit in range(pattern.BITS)) + " " + saved_currents(),
             "run", "rusage totaltime", *power_measures(cycles, start, stop), ".endc", ".end"]
@@ -207,7 +209,8 @@ def leakage_deck():
     out = header("reiquad retention leakage: idle macro, checkerboard, clock stopped low")
     out += supplies() + [""] + drivers(cycles, False) + [""] + macro() + [""] + initial_states(0x55)
     saved = [f"{cell_prefix(word, slice)}.a" for word in range(pattern.WORDS) for slice in range(pattern.BITS)]
-    out += ["", f".tran 1n {LEAK_STOP_NS:g}n 0 {LEAK_MAX_STEP_NS:g}n uic", ".control",
+    out += ["", "* The default solver, not KLU: with KLU this run was unfinished after 11 CPU minutes, where the",
+            "* whole run takes 31 s without it.", f".tran 1n {LEAK_STOP_NS:g}n 0 {LEAK_MAX_STEP_NS:g}n uic", ".control",
             "save vdd " + saved_currents() + " " + " ".join(saved), "run", "rusage totaltime",
             *leakage_measures(LEAK_STOP_NS - LEAK_WINDOW_NS, LEAK_STOP_NS), ".endc", ".end"]
     return "\n".join(out) + "\n"

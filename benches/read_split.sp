@@ -224,6 +224,7 @@ cq7 q7 0 10f
 .ic v(xt7.xc30.a)=0 v(xt7.xc30.b)={vdd} v(xt7.xc30.c)={vdd} v(xt7.xc30.d)=0
 .ic v(xt7.xc31.a)=0 v(xt7.xc31.b)={vdd} v(xt7.xc31.c)={vdd} v(xt7.xc31.d)=0
 
+.option klu
 .tran 20p 42n
 .control
 set num_threads=1
@@ -240,6 +241,13 @@ let half = @vdd[dc] / 2
 let split = v(xt0.dl) - v(xt0.dlb)
 let access0 = abs(@n.xt0.xc00.xn5.nsg13_lv_nmos[ids])
 let access1 = abs(@n.xt0.xc00.xn6.nsg13_lv_nmos[ids])
+
+* A failed measure keeps the value it had, so each starts at a mark that no measure returns, and
+* the run stops with no figure while any of them still holds it.
+let unmeasured = -1e30
+foreach name split1 clk_rise1 wl_rise1 rwl_rise1 se_rise1 replica1 charge1 q_read1 split0 clk_rise0 wl_rise0 rwl_rise0 se_rise0 charge0 q_read0
+  let $name = unmeasured
+end
 
 * READ OF 1, BLB falls through N6
 meas tran split1 find split when v(se)=$&half rise=1 td=15n
@@ -261,6 +269,17 @@ meas tran charge0 integ access0 from=$&wl_rise0 to=$&se_rise0
 meas tran q_read0 find v(q0) at=41.5n
 
 * RESULTS
+let missing = 0
+foreach name split1 clk_rise1 wl_rise1 rwl_rise1 se_rise1 replica1 charge1 q_read1 split0 clk_rise0 wl_rise0 rwl_rise0 se_rise0 charge0 q_read0
+  if $name = unmeasured
+    echo "error: measure $name failed"
+    let missing = missing + 1
+  end
+end
+if missing > 0
+  quit 1
+end
+
 * A split of the wrong sign prints as negative, and the figure is the smaller of the two reads.
 let split1_mv = 1000 * split1
 let split0_mv = -1000 * split0

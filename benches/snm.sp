@@ -16,6 +16,8 @@ Xdut bl blb wl vddc vdd 0 quatro10t
 * charges start at zero and the first step pulls C down by about 0.7 V, which would flip the cell early.
 .ic v(xdut.a)={stored*vdd} v(xdut.b)={(1-stored)*vdd} v(xdut.c)={(1-stored)*vdd} v(xdut.d)={stored*vdd}
 
+.option klu
+
 .control
 set num_threads=1
 option noinit
@@ -58,8 +60,14 @@ while state < 2
     alter @n.xdut.xn4.nsg13_lv_nmos[delvto] = base4 + sign * noise
     alter @n.xdut.xn2.nsg13_lv_nmos[delvto] = base2 - sign * noise
     alter @n.xdut.xn3.nsg13_lv_nmos[delvto] = base3 - sign * noise
+    * A transient that fails makes no plot and leaves last at 0.
+    let last = 0
     tran 10p 10n
     let last = length(time) - 1
+    if last < 1
+      echo "error: the transient at $&noise V of noise failed"
+      let failed = 1
+    end
     let held = sign * (v(xdut.b)[last] - v(xdut.a)[last]) gt 0
     destroy $curplot
     if first

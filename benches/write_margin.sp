@@ -1,21 +1,22 @@
-Quatro-10T write margin in a 100 MHz write, column rail assist
+Quatro-10T write margin in a 100 MHz write through the column's write driver and mux
 .include ../cells/quatro10t.sp
 .include ../cells/column_io.sp
 .include ../cells/wl_driver.sp
 .include ../cells/replica_timer.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* data is the value written over its complement. level is the written bit line's level.
+* data is the value written over its complement. level is the write driver's low rail.
 .param data=0 level=0
-.param bl_level={data * vdd + (1 - data) * level}
-.param blb_level={(1 - data) * vdd + data * level}
 
-* SUPPLY
+* SUPPLIES
 VDD vdd 0 {vdd}
+VLOW vlow 0 {level}
 
-* CLOCK THROUGH A KIT DRIVER
-VCLK clk_s 0 pulse(0 {vdd} 0.5n 0.1n 0.1n 4.9n 20n)
+* CLOCK AND WRITE DATA THROUGH KIT DRIVERS
+VCLK clk_s 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 4.9n 20n)
 xbclk clk clk_s vdd 0 sg13g2_buf_2
+VWD wd_s 0 {data * vdd}
+xbwd wd wd_s vdd 0 sg13g2_buf_1
 
 * WRITE PHASES FROM THE MACRO TIMER
 xtim clk 0 vdd wlen dwl se pre_n wden wa vdd 0 replica_timer
@@ -26,26 +27,28 @@ XLE0 0 wlen 0 0 sg13_lv_nmos w=18.00u l=0.13u mm_ok=0  $ enable inputs of the 15
 XLE1 vdd wlen vdd vdd sg13_lv_pmos w=9.00u l=0.13u mm_ok=0  $ their PMOS, 15 of 0.60 um
 XLA0 0 wa 0 0 sg13_lv_nmos w=10.36u l=0.13u mm_ok=0  $ the 14 other rail assist NAND2 inputs, 0.74 um each
 XLA1 vdd wa vdd vdd sg13_lv_pmos w=15.68u l=0.13u mm_ok=0  $ their PMOS, 14 of 1.12 um
+XLD0 0 wden 0 0 sg13_lv_nmos w=7.00u l=0.13u mm_ok=0  $ the 7 other write drivers' enables, 1.00 um each
+XLD1 vdd wden vdd vdd sg13_lv_pmos w=7.00u l=0.13u mm_ok=0  $ their PMOS, 7 of 1.00 um
 
 * WORD LINE
 xwl vdd vdd wlen wl vdd 0 wl_driver
-XLW0 0 wl 0 0 sg13_lv_nmos w=9.00u l=0.13u mm_ok=0  $ access gates of the 15 other cells of the row, 30 of 0.30 um
+XLW0 0 wl 0 0 sg13_lv_nmos w=9.00u l=0.30u mm_ok=0  $ access gates of the 15 other cells of the row, 30 of 0.30/0.30 um
 cwl wl 0 8f  $ estimate: 40 um of word line
 
-* WRITTEN BIT LINES
-* The sources stand for the write driver and take the bit lines at CLK rise, as it does through the mux.
-VBL bl 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {bl_level})
-VBLB blb 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {blb_level})
+* COLUMN PERIPHERY
+* Precharge off and column 0 selected. The bit and data lines start precharged.
+xio bl blb bl1 blb1 vddc vddc1 dl dlb vdd vdd 0 wden wd wa vlow vdd 0 column_io
 cbl bl 0 9f  $ estimate: 45 um of bit line
 cblb blb 0 9f
-
-* COLUMN PERIPHERY
-* Precharge and write driver off, column 0 selected, so only the rail assist acts.
-xio bl blb vdd vdd vddc vddc1 dl dlb vdd vdd 0 0 0 wa vdd 0 column_io
+cbl1 bl1 0 9f
+cblb1 blb1 0 9f
 cvddc vddc 0 8f  $ estimate: 40 um of rail
 cvddc1 vddc1 0 8f
 cdl dl 0 5f  $ estimate: data line across the slice
 cdlb dlb 0 5f
+XSA0 0 dl 0 0 sg13_lv_nmos w=4.00u l=0.30u mm_ok=0  $ sense amplifier input gates
+XSA1 0 dlb 0 0 sg13_lv_nmos w=4.00u l=0.30u mm_ok=0
+.ic v(bl)={vdd} v(blb)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(dl)={vdd} v(dlb)={vdd}
 
 * WRITTEN CELL
 xdut bl blb wl vddc vdd 0 quatro10t
@@ -83,6 +86,8 @@ xrow15 bl blb 0 vddc vdd 0 quatro10t
 .ic v(xrow14.a)=0 v(xrow14.b)={vdd} v(xrow14.c)={vdd} v(xrow14.d)=0
 .ic v(xrow15.a)={vdd} v(xrow15.b)=0 v(xrow15.c)=0 v(xrow15.d)={vdd}
 
+.options klu
+
 .control
 set num_threads=1
 option noinit
@@ -93,6 +98,7 @@ let supply = @vdd[dc]
 let half = supply / 2
 let margin = vector(2)
 let found = vector(2)
+let at_supply = vector(2) * 0
 let failed = 0
 let window = 0
 let rail = 0
@@ -101,36 +107,52 @@ let written = 0
 let wl_rise = 0
 let wl_fall = 0
 
-* The cell is judged at the end of the run, 3 ns or more after the word line has fallen and
-* the rail is back, so a partial flip that the full rail undoes counts as a failure.
-let stop = 11e-9
-let settle = 3e-9
+* The cell is judged at the end of the run, after the word line has fallen and the rail is back,
+* so a partial flip that the full rail undoes counts as a failure.
+let stop = 9.5e-9
+let settle = 1e-9
+* Brackets of 32 mV halve to the 8 mV resolution.
+let resolution = 9e-3
 
+* The margin follows the supply less about 0.8 V at every corner seen so far.
+let guess = supply - 0.8
+if guess < 0.1
+  let guess = 0.1
+end
+let first_step = 32e-3
 let value = 0
 while value < 2
   alterparam data = $&value
+  reset
+  * ngspice's default relative tolerance in place of the project's 1e-4 halves the run and moved no
+  * margin by more than the resolution
+  option reltol=1e-3
+  if @n.xdut.xn4.nsg13_lv_nmos[delvto] ne base
+    echo "error: reset drew a new mismatch sample"
+    let failed = 1
+  end
   let sign = 2 * value - 1
 
-  * BRACKET AND BISECTION ON THE LEVEL
-  let low = 0
-  let high = supply
-  let level = 0
+  * SEARCH ON THE DRIVER'S LOW RAIL
+  * Steps that double from a guess until one level writes and one does not, then a bisection. The
+  * write of 1 starts from the margin of the write of 0 with a smaller step. A search that reaches
+  * the supply and still writes gives the supply as the margin. low and high are -1 until a level
+  * writes or fails. Only the low rail's source changes between the runs of one direction.
+  let low = -1
+  let high = -1
+  let level = guess
+  let step = first_step
   let run = 0
-  let bracketed = 1
-  while high - low > 8e-3
-    alterparam level = $&level
-    reset
-    if @n.xdut.xn4.nsg13_lv_nmos[delvto] ne base
-      echo "error: reset drew a new mismatch sample"
-      let failed = 1
-    end
+  let searching = 1
+  while searching
+    alter @vlow[dc] = $&level
 
     * A let that fails keeps the old value, so each result starts from one that fails the checks.
     let last = 0
     let written = -1
     let wl_rise = 0
     let wl_fall = stop
-    tran 50p $&stop
+    tran 0.2n $&stop
     let last = length(time) - 1
     let wl_rise = vecmin(time + (v(wl) lt half))
     let wl_fall = vecmax(time * (v(wl) gt half))
@@ -151,40 +173,56 @@ while value < 2
       echo "error: the cell nodes could not be read"
       let failed = 1
     end
-    if run = 0
+    if value = 0 & run = 0
       let window = wl_fall - wl_rise
       let rail = vecmin(v(vddc))
     end
     destroy $curplot
 
-    if run = 0
-      if written = 0
-        echo "error: a bit line at 0 V does not write the cell"
-        let bracketed = 0
-      end
-      let level = supply
+    if written = 1
+      let low = level
     else
-      if run = 1
-        if written = 1
-          echo "error: a bit line at the supply writes the cell"
-          let bracketed = 0
+      let high = level
+    end
+    if low >= 0 & high >= 0
+      if high - low > resolution
+        let level = (low + high) / 2
+      else
+        let searching = 0
+      end
+    else
+      if low >= 0
+        if level >= supply
+          let at_supply[value] = 1
+          let searching = 0
+        end
+        let level = level + step
+        if level > supply
+          let level = supply
         end
       else
-        if written = 1
-          let low = level
-        else
-          let high = level
+        if level <= 0
+          echo "error: a driver low rail at 0 V does not write the cell"
+          let searching = 0
+        end
+        let level = level - step
+        if level < 0
+          let level = 0
         end
       end
-      let level = (low + high) / 2
+      let step = 2 * step
     end
-    if bracketed = 0 | failed = 1
-      let high = low
+    if failed
+      let searching = 0
     end
     let run = run + 1
   end
   let margin[value] = low
-  let found[value] = bracketed
+  let found[value] = low ge 0
+  if low >= 0
+    let guess = low
+    let first_step = 16e-3
+  end
   let value = value + 1
 end
 
@@ -204,7 +242,15 @@ if failed = 0
   end
   if found[0] & found[1]
     let wm_mv = 1000 * vecmin(margin)
+    let wm_at_supply = at_supply[0] & at_supply[1]
     echo "wm_mv = $&wm_mv"
+    echo "wm_at_supply = $&wm_at_supply"
+  end
+  if at_supply[0]
+    echo "note: a write of 0 completes with the driver's low rail at the supply, so its margin is the supply"
+  end
+  if at_supply[1]
+    echo "note: a write of 1 completes with the driver's low rail at the supply, so its margin is the supply"
   end
 end
 .endc

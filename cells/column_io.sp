@@ -1,5 +1,5 @@
 * Column periphery of one slice: precharge-equalize, 2:1 mux onto DL/DLB, write driver, rail assist per column
-.subckt column_io bl0 blb0 bl1 blb1 vddc0 vddc1 dl dlb pre_n sel0 sel1 wden wd wa vdd vss
+.subckt column_io bl0 blb0 bl1 blb1 vddc0 vddc1 dl dlb pre_n sel0 sel1 wden wd wa vlow vdd vss
 
 * PRECHARGE AND EQUALIZE
 XP0 bl0 pre_n vdd vdd sg13_lv_pmos w=1.00u l=0.13u mm_ok=0  $ 15 fF bit line back to VDD well inside the restore phase
@@ -23,16 +23,18 @@ XN3 blb1 sel1 dlb vss sg13_lv_nmos w=1.00u l=0.13u mm_ok=0
 XQ3 blb1 sel0 dlb vdd sg13_lv_pmos w=1.00u l=0.13u mm_ok=0
 
 * WRITE DRIVER, DL to WD and DLB to its complement while WDEN
+* The enable devices sit next to DL and DLB, so an idle driver shows both lines the same off drain
+* whatever WD holds. vlow is the low rail of the driver (VSS in the macro).
 xiw0 wd_n wd vdd vss sg13g2_inv_1
 xiw1 wden_n wden vdd vss sg13g2_inv_1
-XN4 dl wd_n sd0 vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0  $ stack pulls BL under 0.1 V within 0.3 ns through the mux
-XN5 sd0 wden vss vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0
-XQ4 dl wd_n su0 vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0  $ holds the high side at VDD against the cell's pull
-XQ5 su0 wden_n vdd vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0
-XN6 dlb wd sd1 vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0
-XN7 sd1 wden vss vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0
-XQ6 dlb wd su1 vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0
-XQ7 su1 wden_n vdd vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0
+XN4 dl wden sd0 vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0  $ stack pulls BL under 0.1 V within 0.3 ns through the mux
+XN5 sd0 wd_n vlow vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0
+XQ4 dl wden_n su0 vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0  $ holds the high side at VDD against the cell's pull
+XQ5 su0 wd_n vdd vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0
+XN6 dlb wden sd1 vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0
+XN7 sd1 wd vlow vss sg13_lv_nmos w=1.50u l=0.13u mm_ok=0
+XQ6 dlb wden_n su1 vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0
+XQ7 su1 wd vdd vdd sg13_lv_pmos w=1.50u l=0.13u mm_ok=0
 
 * RAIL ASSIST, column 0
 xna0 off0_n wa sel0 vdd vss sg13g2_nand2_1

@@ -146,12 +146,18 @@ def delay_deck(corner):
 
 # RUNS
 
+def kit_root():
+    root = os.environ.get("PDK_ROOT", "").strip()
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    return Path(root)
+
+
 def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit_root()))
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT, env=environment)
@@ -191,7 +197,7 @@ def run_corner(corner, build=BUILD):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    kit = kit_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     shutil.copy(kit, folder / ".spiceinit")
 
     run_deck(folder, "gmid", gmid_deck(corner))

@@ -1,5 +1,8 @@
 import math
 import pathlib
+import re
+import shutil
+import subprocess
 import sys
 
 import pytest
@@ -87,6 +90,48 @@ def test_worst_split_is_the_smallest_in_either_order(order):
     assert figures("\n".join(lines))["split_min_mv"] == pytest.approx(100)
 
 
+def with_one_row(text, prefix, value, first):
+    """The log with the first (or else the last) line named prefix... given the value."""
+    lines = text.splitlines()
+    places = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    place = places[0] if first else places[-1]
+    lines[place] = f"{lines[place].split()[0]} = {value:e}"
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("first", [True, False])
+@pytest.mark.parametrize("peak, worst", [(0.05, 50), (0.005, 20)])
+def test_word_line_peak_is_the_highest_row_in_either_order(first, peak, worst):
+    text = with_one_row(clean_log(pattern.sequence("short"), peak=0.02), "wlpk_", peak, first)
+    assert figures(text)["wl_unselected_peak_mv"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("first", [True, False])
+@pytest.mark.parametrize("low, worst", [(1.05, 150), (1.19, 100)])
+def test_data_line_deficit_is_the_lowest_level_in_either_order(first, low, worst):
+    text = with_one_row(clean_log(pattern.sequence("short"), low=1.1), "dl_", low, first)
+    assert figures(text)["dl_deficit_mv"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("first", [True, False])
+@pytest.mark.parametrize("delay, worst", [(1.6e-9, 1.6), (0.4e-9, 1.0)])
+def test_single_late_or_early_q_edge_in_either_order(first, delay, worst):
+    text = with_one_row(clean_log(pattern.sequence("short"), delay=1.0e-9), "c2q_", delay, first)
+    assert figures(text)["clk_to_q_ns"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("first", [True, False])
+@pytest.mark.parametrize("split, worst", [(0.1, 100), (0.3, 200)])
+def test_single_small_or_large_split_in_either_order(first, split, worst):
+    cycles = pattern.sequence("short")
+    text = clean_log(cycles, split=0.2)
+    name = [line.split()[0] for line in text.splitlines() if line.startswith("split_")][0 if first else -1]
+    index, slice = map(int, name.split("_")[1:])
+    sign = 1 if cycles[index].data >> slice & 1 else -1
+    text = with_one_row(text, name + " ", sign * split, True)
+    assert figures(text)["split_min_mv"] == pytest.approx(worst)
+
+
 def test_missing_q_edge_is_not_a_delay():
     cycles = pattern.sequence("short")
     text = clean_log(cycles)
@@ -133,3 +178,35 @@ def test_deck_measures_every_read_and_row():
     assert reads == 64
     assert text.count("meas tran split_") == reads * 8
     assert text.count("print wlpk_") == 16
+
+
+# WORD-LINE WINDOW IN NGSPICE
+
+def test_word_line_peaks_start_at_reset_release(tmp_path):
+    # Row 3 rises to 0.5 V before RST_N is released, row 1 to the supply while it is selected and to 30 mV
+    # while it is not. Only the last counts.
+    cycles = pattern.sequence("short")
+    stop = pattern.clock_edge_ns(len(cycles))
+    assert cycles[5].kind == "write" and cycles[5].row == 1
+    sources = [f"VWL{row} wl{row} 0 0" for row in range(16) if row not in (1, 3)]
+    sources += ["VWL1 wl1 0 pwl(0 0 62n 0 62.1n 1.2 65n 1.2 65.1n 0 80n 0 80.1n 0.03 81n 0.03 81.1n 0)",
+                "VWL3 wl3 0 pwl(0 0 3n 0 3.1n 0.5 6n 0.5 6.1n 0)",
+                "VRST rst_n 0 pwl(0 0 15n 0 15.1n 1.2)"]
+    text = "\n".join(["word-line peaks", *sources, f".tran 0.1n {stop:g}n", ".control", "run", "let half = 0.6",
+                      *make_array_decks.word_line_peaks(cycles, "wl{row}"), ".endc", ".end"]) + "\n"
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
+    (tmp_path / "deck.sp").write_text(text)
+    result = subprocess.run([ngspice, "-b", "deck.sp"], capture_output=True, text=True, cwd=tmp_path, timeout=60)
+    values = array_check.read_log(result.stdout)
+    peaks = [values[f"wlpk_{row}"] for row in range(16)]
+    assert peaks[1] == pytest.approx(0.03, abs=1e-4)
+    assert max(peaks[:1] + peaks[2:]) == pytest.approx(0, abs=1e-6)
+
+
+def test_deck_windows_use_the_reset_release():
+    text = make_array_decks.deck("checkerboard")
+    assert "meas tran awake when v(rst_n)=$&half rise=1" in text
+    assert text.count("* (time ge awake) *") == 16
+    assert re.search(r"^save .* rst_n ", text, re.M)
+    assert ".option klu" in text

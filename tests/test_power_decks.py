@@ -13,15 +13,15 @@ import make_power_decks as decks  # noqa: E402
 import pattern  # noqa: E402
 
 VDD = 1.2
-NGSPICE = shutil.which("ngspice")
-needs_ngspice = pytest.mark.skipif(NGSPICE is None, reason="ngspice is not installed")
 
 
 def run_ngspice(folder, text):
     """Figures that a deck prints as name = number."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not installed"
     deck = folder / "deck.sp"
     deck.write_text(text)
-    result = subprocess.run([NGSPICE, "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
+    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=folder, timeout=120)
     found = {}
     for line in result.stdout.splitlines():
         if match := re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip()):
@@ -134,7 +134,6 @@ def test_pwl_steps_once_per_change():
 
 # MEASUREMENTS IN NGSPICE
 
-@needs_ngspice
 def test_power_measures_give_known_figures(tmp_path):
     amps = [10e-6, 20e-6, 5e-6, 40e-6, 15e-6, 2e-6]
     start, stop = decks.window_ns()
@@ -150,7 +149,6 @@ def test_power_measures_give_known_figures(tmp_path):
     assert found["read_errors"] == 0
 
 
-@needs_ngspice
 def test_wrong_read_bits_are_counted(tmp_path):
     start, stop = decks.window_ns()
     cycles = decks.power_cycles()
@@ -172,7 +170,6 @@ def cell_sources(flipped=()):
     return lines
 
 
-@needs_ngspice
 def test_leakage_measures_give_known_figures(tmp_path):
     amps = [1e-9, 2e-9, 3e-9, 500e-9, 4e-9, 0.5e-9]
     text = "\n".join(["leakage measures", *supply_with_loads(amps), *cell_sources(), ".param vdd=1.2", ".tran 1n 40n",
@@ -185,7 +182,6 @@ def test_leakage_measures_give_known_figures(tmp_path):
     assert found["flipped_cells"] == 0
 
 
-@needs_ngspice
 def test_flipped_and_missing_cells_are_counted(tmp_path):
     sources = cell_sources(flipped={(0, 0), (17, 3), (31, 7)})
     sources = [line for line in sources if not line.startswith("VA9_2 ")]
@@ -194,7 +190,6 @@ def test_flipped_and_missing_cells_are_counted(tmp_path):
     assert run_ngspice(tmp_path, text)["flipped_cells"] == 4
 
 
-@needs_ngspice
 def test_missing_q_counts_as_wrong(tmp_path):
     start, stop = decks.window_ns()
     cycles = decks.power_cycles()

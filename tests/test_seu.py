@@ -168,3 +168,119 @@ def test_missing_simulator_raises(tmp_path):
     deck.write_text("missing\n.end\n")
     with pytest.raises(seu.SimulationError):
         seu.run_deck(deck, ["final_a"], simulator=str(tmp_path / "no_such_simulator"))
+
+
+# WHOLE SEARCH WITH A FAKE SIMULATOR
+# The fake reads each generated deck and flips the cell only when the struck node holds the level
+# that the strike can change (0 for a 0-to-1 strike, 1 for a 1-to-0 strike) and the charge reaches
+# that node's threshold. Thresholds are in fC, a missing node never flips.
+
+FAKE = """#!/usr/bin/env python3
+import json
+import math
+import pathlib
+import re
+import sys
+
+settings = json.loads(pathlib.Path(__file__).with_suffix(".json").read_text())
+deck = pathlib.Path(sys.argv[-1]).read_text()
+if "output" in settings:
+    print(settings["output"])
+    sys.exit(0)
+if "rail assist" in deck.splitlines()[0]:
+    print(f"vddc_floor = {settings['floor']}")
+    sys.exit(0)
+
+levels = {node: 0 if value == "0" else 1
+          for node, value in re.findall(r"v\\(xcell\\.(\\w+)\\)=(\\{vdd\\}|0)", deck)}
+strike = re.search(r"^IINJ (\\S+) (\\S+) exp\\(0 (\\S+) ", deck, re.MULTILINE)
+upward = strike[1] == "0"
+node = (strike[2] if upward else strike[1]).split(".")[1]
+charge = float(strike[3]) * settings["width"] * 1e15
+rail = re.search(r"^VDDC vddc 0 pwl\\(0 \\{vdd\\} \\S+ \\{vdd\\} \\S+ (\\S+) ", deck, re.MULTILINE)
+if rail and abs(float(rail[1]) - settings["floor"]) > 1e-9:
+    print(f"rail at {rail[1]} V, not at the floor")
+    sys.exit(0)
+
+kind = ("up" if upward else "down") + ("_collapsed" if rail else "")
+flips = levels[node] == (0 if upward else 1) and charge >= settings[kind].get(node, math.inf)
+for name, level in levels.items():
+    print(f"final_{name} = {(1 - level if flips else level) * settings['supply']:.6e}")
+"""
+
+SIX_T_FC = 15.0
+FLOOR = 0.55
+
+
+def fake_bench(folder, up, up_collapsed=None, down=None, down_collapsed=None, floor=FLOOR, output=None):
+    simulator = folder / "fake_ngspice"
+    simulator.write_text(FAKE)
+    simulator.chmod(0o755)
+    settings = {"supply": 1.2, "floor": floor, "width": seu.TAU_FALL - seu.TAU_RISE,
+                "up": {"q": SIX_T_FC, **up}, "up_collapsed": up_collapsed or up,
+                "down": down or {}, "down_collapsed": down_collapsed or {}}
+    if output is not None:
+        settings["output"] = output
+    (folder / "fake_ngspice.json").write_text(__import__("json").dumps(settings))
+    return seu.Bench(folder, folder / "header.spice", folder / "cells.spice", folder / "cells.spice",
+                     {}, 1.2, simulator=str(simulator))
+
+
+def figures(results):
+    found = {}
+    for line in seu.report(results):
+        if not line.startswith("#"):
+            name, value = line.split(" = ")
+            found[name] = float(value)
+    return found
+
+
+@pytest.mark.parametrize("up, worst", [
+    ({"a": 30.0, "b": 45.0, "c": 120.0, "d": 200.0}, 1),
+    ({"a": 200.0, "b": 120.0, "c": 45.0, "d": 30.0}, 4),
+    ({"a": 45.0, "b": 30.0, "c": 200.0, "d": 120.0}, 2),
+    ({"a": 120.0, "b": 200.0, "c": 30.0, "d": 45.0}, 3),
+])
+def test_search_strikes_each_node_from_its_zero(tmp_path, up, worst):
+    found = figures(seu.measure(fake_bench(tmp_path, up)))
+    assert found["qcrit_6t_fc"] == pytest.approx(SIX_T_FC, abs=0.1)
+    for node, charge in up.items():
+        assert found[f"qcrit_{node}_fc"] == pytest.approx(charge, abs=0.2)
+    assert found["qcrit_ratio"] == pytest.approx(30.0 / SIX_T_FC, abs=0.02)
+    assert found["worst_node"] == worst
+    assert found["strike_flips"] == 0
+
+
+def test_collapsed_search_uses_the_simulated_floor(tmp_path):
+    up = {"a": 30.0, "b": 45.0, "c": 120.0, "d": 200.0}
+    lowered = {"a": 120.0, "b": 45.0, "c": 24.0, "d": 200.0}
+    found = figures(seu.measure(fake_bench(tmp_path, up, up_collapsed=lowered)))
+    assert found["vddc_floor_mv"] == pytest.approx(1000 * FLOOR)
+    assert found["qcrit_ratio"] == pytest.approx(2.0, abs=0.02)
+    assert found["qcrit_collapsed_ratio"] == pytest.approx(1.6, abs=0.02)
+    assert found["worst_node_collapsed"] == 3
+
+
+def test_strikes_flip_only_nodes_holding_one(tmp_path):
+    up = {"a": 30.0, "b": 45.0, "c": 120.0, "d": 200.0}
+    down = {"a": 100.0, "c": 100.0, "d": 400.0}
+    down_collapsed = {"b": 100.0}
+    found = figures(seu.measure(fake_bench(tmp_path, up, down=down, down_collapsed=down_collapsed)))
+    assert found["strike_charge_fc"] == pytest.approx(10 * SIX_T_FC, abs=1.0)
+    assert [found[f"strike_{node}_flipped"] for node in "abcd"] == [1, 0, 1, 0]
+    assert found["strike_flips"] == 2
+    assert [found[f"strike_collapsed_{node}_flipped"] for node in "abcd"] == [0, 1, 0, 0]
+    assert found["strike_collapsed_flips"] == 1
+
+
+@pytest.mark.parametrize("output", ["", "final_a = 1.2.3\nfinal_b = 0\nfinal_c = 0\nfinal_d = 1.2",
+                                    "vddc_floor = nan", "error: timestep too small"])
+def test_garbled_or_missing_output_fails(tmp_path, output):
+    with pytest.raises(seu.SimulationError):
+        seu.measure(fake_bench(tmp_path, {"a": 30.0}, output=output))
+
+
+@pytest.mark.parametrize("floor", [0.0, 1.2, 1.5])
+def test_floor_outside_the_supply_fails(tmp_path, floor):
+    with pytest.raises(seu.SimulationError):
+        seu.measure(fake_bench(tmp_path, {"a": 30.0}, floor=floor))

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 import sys
 import tempfile
@@ -99,9 +100,10 @@ class DeckTest(unittest.TestCase):
         self.assertIn("mos_tt\n", deck)
 
 
-@unittest.skipUnless(shutil.which("ngspice"), "ngspice is not installed")
 class CornerRunTest(unittest.TestCase):
     def test_typical_corner(self):
+        self.assertTrue(shutil.which("ngspice"), "ngspice is not installed")
+        self.assertTrue(os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
         corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
         with tempfile.TemporaryDirectory() as folder:
             result = sweep.run_corner(corner, Path(folder))

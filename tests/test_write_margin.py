@@ -1,10 +1,9 @@
-import os
 import pathlib
 import re
-import shutil
-import subprocess
 
 import pytest
+
+from spice_run import models, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "write_margin.sp"
@@ -26,14 +25,6 @@ FOLLOWING_D = "Bd d vss V = v(a)"
 STUCK_D = "Bd d vss V = {(1 - data) * vdd}"
 
 
-def pdk_models():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set"
-    models = pathlib.Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    assert (models / ".spiceinit").is_file(), f"no ngspice set-up in {models}"
-    return models
-
-
 def bench_part(pattern):
     text = DECK.read_text()
     lines = [line for line in text.splitlines() if re.match(pattern, line)]
@@ -48,16 +39,18 @@ def control_block():
 
 
 def threshold_deck(threshold0, threshold1, rail=VDD, word_line_fall_ns=6.8, d_node=FOLLOWING_D):
-    models = pdk_models()
+    setup = models()
     lines = [
         "write margin search around a threshold cell",
-        f".lib {models}/models/cornerMOSlv.lib mos_tt",
+        f".lib {setup}/models/cornerMOSlv.lib mos_tt",
         f".param vdd={VDD} threshold0={threshold0} threshold1={threshold1}",
-        *bench_part(r"\.param (data|bl_level|blb_level)"),
+        *bench_part(r"\.param data"),
         "VDD vdd 0 {vdd}",
         f"VWL wl 0 pwl(0 0 1n 0 1.1n {{vdd}} {word_line_fall_ns:g}n {{vdd}} {word_line_fall_ns + 0.1:g}n 0)",
         f"VDDC vddc 0 {rail}",
-        *bench_part(r"VBLB? "),
+        "VLOW vlow 0 {level}",
+        "BBL bl 0 V = {data} > 0.5 ? {vdd} : v(vlow)",
+        "BBLB blb 0 V = {data} > 0.5 ? v(vlow) : {vdd}",
         "xdut bl blb wl vddc vdd 0 quatro10t",
         THRESHOLD_CELL.format(d_node=d_node),
         control_block(),
@@ -66,25 +59,16 @@ def threshold_deck(threshold0, threshold1, rail=VDD, word_line_fall_ns=6.8, d_no
     return "\n".join(lines) + "\n"
 
 
-def run(folder, text):
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not installed"
-    shutil.copy(pdk_models() / ".spiceinit", folder / ".spiceinit")
-    deck = folder / "deck.sp"
-    deck.write_text(text)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, cwd=folder,
-                            env=environment, timeout=300)
-    found = {}
-    for line in result.stdout.splitlines():
-        if match := re.match(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", line.strip()):
-            found[match[1]] = float(match[2])
+def run(folder, text, output=False):
+    result, found = run_deck(folder, text)
+    if output:
+        return found, result.stdout
     return found
 
 
 # KNOWN THRESHOLDS
 
-@pytest.mark.parametrize("threshold0, threshold1", [(0.37, 0.61), (0.61, 0.37)])
+@pytest.mark.parametrize("threshold0, threshold1", [(0.37, 0.61), (0.61, 0.37), (0.05, 1.15)])
 def test_margin_is_the_highest_level_that_writes(tmp_path, threshold0, threshold1):
     found = run(tmp_path, threshold_deck(threshold0, threshold1))
     assert found["wm0_mv"] == pytest.approx(1000 * threshold0 - STEP_MV / 2, abs=STEP_MV / 2)
@@ -109,11 +93,22 @@ def test_cell_that_never_writes_gives_no_margin(tmp_path):
     assert found["wm1_mv"] == pytest.approx(609, abs=STEP_MV)
 
 
-def test_cell_written_with_both_lines_high_gives_no_margin(tmp_path):
-    found = run(tmp_path, threshold_deck(0.37, 2 * VDD))
-    assert "wm1_mv" not in found
-    assert "wm_mv" not in found
+def test_write_with_low_rail_at_supply_gives_supply(tmp_path):
+    found, output = run(tmp_path, threshold_deck(0.37, 2 * VDD), output=True)
+    assert found["wm1_mv"] == pytest.approx(1000 * VDD)
     assert found["wm0_mv"] == pytest.approx(369, abs=STEP_MV)
+    assert found["wm_mv"] == found["wm0_mv"]
+    assert found["wm_at_supply"] == 0
+    assert "a write of 1 completes with the driver's low rail at the supply" in output
+    assert "a write of 0 completes" not in output
+
+
+def test_both_writes_at_supply_give_supply(tmp_path):
+    found, output = run(tmp_path, threshold_deck(2 * VDD, 2 * VDD), output=True)
+    assert found["wm0_mv"] == pytest.approx(1000 * VDD)
+    assert found["wm1_mv"] == pytest.approx(1000 * VDD)
+    assert found["wm_mv"] == pytest.approx(1000 * VDD)
+    assert found["wm_at_supply"] == 1
 
 
 # BROKEN RUNS
