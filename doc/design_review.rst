@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation. The table keeps each
-finding in the project's terms, with the fix and the bench or run that covers it. A second reading of the
-corrected plan added the cases R1 to R5, which were then checked by simulation.
+The plan was reviewed before any circuit existed, by reading and hand calculation. The first cut was then read as a
+design review and partly simulated, and the plan revised from its figures was read once more. The tables keep each
+finding in the project's terms, with the fix and the bench or run that covers it. Figures name the run that made
+them.
 
 First review
 ------------
@@ -21,19 +22,20 @@ First review
      - A write of 0 over a stored 1 at ss_cold or sf_cold: B reaches only VDD - Vtn through N6, so N4 cannot pull
        D down against a fully on P4, and the old value returns when CLK falls.
      - high
-     - Column rail assist: the written column's vddc collapses while CLK is high and returns while the word line
-       and the drivers still hold the cell, which is what completes the write (see Design failures). P3 and P4 are
-       minimum width with L of 1 um.
-     - write_margin bench (transient, 30 samples, every corner), run at sf_cold and ss_cold with 30 samples;
-       the inverse pass of array_rw at every corner.
+     - Column rail assist. Only P3 and P4, the pull-ups of C and D, sit on the column rail vddc, which collapses to
+       a floor about Vtn above ground while the written column's word line is high. P1 and P2 are on VDD.
+     - write_margin (transient, the column's own write driver through the mux, 30 samples, every corner); the
+       inverse pass of array_rw at every corner.
    * - DR2
      - Word line and write enables race the registered inputs at CLK rise, so an old row or old write data meets
        the new access.
      - high
      - Input latches transparent only while CLK is low and the dummy word line has fallen; predecoders on RA[1:0]
        and RA[3:2].
-     - array_rw prints the peak of every unselected word line and the data line deficit at word line rise; its
-       sequence crosses from word 31 to words 0 and 1 with opposite data.
+     - array_rw prints the peak of every unselected word line from the release of RST_N (row
+       wl_unselected_peak) and the data line deficit at word line rise. Its checkerboard crosses from word 31 to
+       word 0 with the same data (00h), and every row change in it carries the same data, so rows crossed with
+       different data are covered by array_distinct (a different byte in every word, tt, row rw_distinct) only.
    * - DR3
      - The replica ignored the data line and sense amplifier load, so the split and the model were wrong by a
        factor of 2.
@@ -44,37 +46,42 @@ First review
    * - DR4
      - The whole-macro transient breaks the CI budget.
      - high
-     - The array deck saves only its measured nets and runs with looser truncation tolerances. rw_typical shares the
-       typical runs of rw_corners.
-     - CPU time of each bench in the README's results table and the CI log. The 15-minute budget is not met yet and
-       stands in the pending list.
+     - The array deck saves only its measured nets. It runs at reltol 1e-3 and the default trtol, because a looser
+       truncation stopped the power-up with mismatch. rw_typical shares the typical runs of rw_corners, and KLU
+       solves every transient but the power and leakage decks, which it stalled (see Design failures).
+     - CPU time of each bench in the README's results table and the CI log. The 15-minute budget of a run is not
+       met and stands in the pending list (array_cpu).
    * - DR5
      - The power margin is mostly gone.
      - medium
-     - Latches, D latches open only for writes, precharge only after every word line has fallen, the replica only in
-       reads.
-     - power bench at tt with the supply split by block.
+     - Latches, D latches open only for writes, precharge only after every word line has fallen and after WDEN,
+       the replica only in reads, and P1 and P2 off the rail so that the rail carries only the C and D nodes.
+     - power bench at tt with the supply split by block. The row is unmet and listed.
    * - DR6
      - The offset budget counted only the input pair.
      - medium
-     - Input pair 4/0.3 um, latch NMOS 3/0.35 um, latch PMOS 2/0.3 um, tail 2/0.13 um.
-     - sa_offset with 30 samples at every corner.
+     - Offset measured in use, the StrongARM outputs isolated from the output latch, and the pairs sized from the
+       share of each pair (see AR2).
+     - sa_offset with 30 samples at every corner, and the tile's own row.
    * - DR7
      - Precharge turns on before the word line falls.
      - medium
-     - PRE_N is low only while CLK is low and the dummy word line has fallen.
-     - array_rw read pass at every corner; power bench split by block.
+     - PRE_N is low only while CLK is low, the dummy word line has fallen and WDEN has fallen.
+     - array_rw read pass at every corner; power bench split by block; read_split at every corner, where PRE_N
+       fell 0.13 to 0.29 ns after WDEN (scratch copy of read_split with the two edges measured, tt, ss_cold and
+       ff_hot).
    * - DR8
      - SE fires in writes, so Q takes the write data.
      - low
      - The replica word line runs only in reads.
-     - array_rw checks Q at the end of every write and idle cycle (q_hold_errors, counted in bit_errors).
+     - array_rw checks Q at the end of every write after the first read (q_hold_errors, counted in bit_errors).
+       The sequence has no idle cycle after a read, so the hold through idle cycles is not checked.
    * - DR9
      - The critical-charge search cannot bracket at C and D.
      - low
      - Each node is struck from the state in which it holds 0, the search stops at 20 times the 6T charge and
        reports the cap, and the bench prints the node that set the minimum.
-     - seu bench, and the tests of its search code (a case that flips, one that never does, garbled input).
+     - seu bench, and the tests of its search code (see FC2).
    * - DR10
      - The offset and split budgets named the wrong worst corner and window.
      - low
@@ -83,40 +90,159 @@ First review
    * - DR11
      - The drawn tile's DRC and LVS were not in CI.
      - low
-     - The tile gets signoff/tile.toml of kind analog once it is drawn.
-     - Not built yet: the tile layout stands in the pending list.
+     - signoff/tile.toml, of kind analog, runs in CI with the tile's own row.
+     - The tile is not drawn yet: its drawn checks and its row stand in the pending list, and its row runs on the
+       schematic tile meanwhile.
 
 Second review
 -------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 34 30 30
+   :widths: 6 30 8 30 26
 
    * - ID
      - Case
-     - What was run
-     - Status
+     - Severity
+     - Fix
+     - Covered by
    * - R1
      - The 15 unwritten cells of a written column hold their data on the collapsed rail, where their 0-to-1
        critical charge is a fraction of the 6T cell's.
-     - seu prints qcrit_collapsed_ratio with vddc held at the collapsed level through a 5 ns window.
-     - Holds for the design: the row qcrit_collapsed is unmet and listed in the pending list.
+     - high
+     - P1 and P2 on VDD, so the collapsed rail carries only C and D. The first cut's seu held the rail at a typed
+       0.45 V, while the floor in the macro was 0.57 to 0.72 V; seu now simulates the floor at each corner.
+     - seu (row qcrit_collapsed and strike_collapsed at every corner).
    * - R2
      - The input latches open at CLK fall while the old word line is still high.
-     - The latches, PRE_N and WDEN wait for the dummy word line (reiquad_ctrl and replica_timer).
-     - Fixed. array_rw measures the unselected word line peak (row wl_unselected_peak).
+     - high
+     - The latches, PRE_N and WDEN wait for the dummy word line.
+     - array_rw (row wl_unselected_peak).
    * - R3
-     - The checkerboard gives every word 00 or FF, so dead address bits or crossed data bits pass.
+     - The checkerboard gives every word 00h or FFh, so dead address bits or crossed data bits pass.
+     - medium
      - array_distinct writes a different byte to each of the 32 words and reads them back at tt.
-     - Covered by the row rw_distinct.
+     - Row rw_distinct.
    * - R4
      - The write margin bench left out the cells and wire that load vddc, so the rail collapsed too fast.
-     - write_margin carries all 16 cells of the column and the wire estimates on vddc and the bit lines, and the
-       rail assist has a defined pull-down to about Vtn.
-     - Fixed in the bench and in column_io. The bench then found no figure at ff_hot with mismatch (see Design
-       failures), which stays in the pending list.
+     - medium
+     - write_margin carries all 16 cells of the column and the wire estimates on vddc and the bit lines.
+     - write_margin at every corner.
    * - R5
      - The write margin was measured in one direction only.
+     - medium
      - write_margin measures writing 0 and writing 1 in each sample and prints the smaller.
-     - Fixed in the bench.
+     - write_margin at every corner.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC1
+     - Unwritten cells of a written column had 0.73 to 0.92 of the 6T critical charge while the rail, carrying all
+       four PMOS, was collapsed.
+     - high
+     - P1 and P2 on VDD, only P3 and P4 on the rail; the floor is simulated at each corner, never typed.
+     - seu: qcrit_collapsed_ratio and strike_collapsed_flips at every corner.
+   * - FC2
+     - Inverting the stored-state choice of each node in seu, or taking max in place of min, passed every row and
+       test.
+     - high
+     - Tests with a fake simulator that flips only from the right state, and unequal charges in both orders.
+     - tests/test_seu.py.
+   * - FC3
+     - The offset bench held DL and DLB with ideal sources, fixed WD at 0 and cancelled the latch memory by
+       construction.
+     - medium
+     - DL and DLB fed through the mux from the bit-line capacitance, the threshold found in all four states of WD
+       and the previous decision, the write driver's enable next to DL and DLB, the StrongARM outputs isolated.
+     - sa_offset at every corner; project row on the worst-state threshold.
+   * - FC4
+     - The write margin bench drove the bit lines from ideal sources, and found no figure at ff_hot.
+     - medium
+     - The column's own driver through the mux, the margin applied by raising the driver's low rail (vlow), both
+       directions, the supply reported where even the high level writes.
+     - write_margin at every corner.
+   * - FC5
+     - Word lines stay up far longer than sensing and writing need (split 544 mV at tt).
+     - medium
+     - All sixteen replica cells read, the detector on the replica bit line, and the read word line off from the
+       detector. The split at SE is 203 to 230 mV over the corners. The write word line is unchanged.
+     - read_split at every corner (split and word line to SE); array_rw at every corner.
+   * - FC6
+     - wl_unselected_peak measured the power-up ramp (100.9 mV against 108).
+     - medium
+     - The window starts at the release of RST_N.
+     - array_rw at every corner.
+   * - FC7
+     - The crossing ff at 1.08 V and 85 C was never run, and gave the lowest read SNM (109.2 mV).
+     - medium
+     - Each block's shortest bench run once at the crossings, outside CI.
+     - README, crossings table.
+   * - FC8
+     - CI took 105 of its 120 minutes.
+     - medium
+     - KLU in every transient, the write margin and offset searches cut in CPU, and two and a half simulations a
+       core, so that the short benches and rw_distinct run beside the array runs.
+     - README, CI time of the fresh-clone run (61 minutes on 8 cores); array_cpu stays in the pending list with
+       the CPU of one array run.
+   * - FC9
+     - Documents and comments that the code contradicted.
+     - low
+     - Corrected in this table, the README and the design failures note.
+     - This document; PDK_ROOT unset stops make and CI with a message.
+   * - FC10
+     - Printed sanity counts that nothing judged, and worst picks and searches with no test.
+     - low
+     - Project rows at 0 for read_errors (power, read_split), flipped_cells (leakage) and missing_q_edges (array
+       runs); tests with one row different in both orders, known answers for the searches, and a missing ngspice
+       that fails.
+     - signoff/reiquad.toml project rows; tests/.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - AR1
+     - P1 and P2 on VDD fight N5 and N6 at full strength in a write at sf_cold.
+     - high
+     - P1 and P2 sized by current with a long L.
+     - write_margin at sf_cold with 30 samples before the cell was frozen, then at every corner.
+   * - AR2
+     - The offset fixes of the plan removed effects that never reached the sigma.
+     - high
+     - Each pair's share measured alone, then the pairs resized.
+     - sa_offset at ff_hot with 30 samples, then at every corner.
+   * - AR3
+     - The energy budget left out the timer and understated the rail.
+     - high
+     - The rail now carries only C and D, and SE fires at about 220 mV of split. Power is still 0.439 mW at tt.
+     - power bench at tt, split by block. The row is unmet and listed, with its attempts in the design failures
+       note.
+   * - AR4
+     - The timer kept the write word line past CLK fall, with no dummy line in writes.
+     - medium
+     - The dummy word line fires in every access and gates the latches and PRE_N, PRE_N waits for WDEN, and a read
+       word line comes off from the SE detector. The write word line still ends one delay chain after CLK falls.
+     - array_rw; power bench. The write word line ending before CLK falls is not built and is listed.
+   * - AR5
+     - The CI budget counted only the array runs, and the tile's configuration would run after the array.
+     - medium
+     - See FC8. The tile is not drawn yet, so no array run needs its GDS.
+     - README, CI time.

@@ -5,9 +5,16 @@ on IHP SG13G2. Its 256 bits are Quatro-10T quad-node cells, which read different
 strike at any single node. Every device is an sg13_lv transistor, the macro runs at 100 MHz from one supply of
 1.08 to 1.32 V over -40 to 85 C, and nothing is trimmed.
 
-The cells' PMOS sources sit on a rail per column (vddc). In a write the selected columns' rails collapse to about
-Vtn while CLK is high and come back while the word line still holds the cell, which is what lets B, raised only
-to VDD - Vtn through its access device, pull D down at 1.08 V and -40 C.
+The pull-ups of the accessed nodes A and B (P1, P2) sit on VDD, and those of C and D (P3, P4) on a rail per column
+(vddc). In a write the selected column's rail drops to a floor about Vtn above ground while CLK is high, which
+weakens exactly the devices that fight the write. The access devices are 0.30/0.30 um, long enough that BL pulls A
+below P1 near threshold at 1.08 V and -40 C. The unwritten cells of a written column keep A and B at full swing,
+and their critical charge is held at the simulated floor.
+
+The sense amplifier is a double-tail latch: an NMOS input stage integrates onto two nodes, which drive the PMOS
+inputs of a second, latching stage. Inverters keep the SR latch that holds Q off the latch outputs, and the idle
+write driver shows DL and DLB the same off device, so the threshold in use does not move with the last decision or
+the write data.
 
 ## Block diagram
 
@@ -23,7 +30,7 @@ to VDD - Vtn through its access device, pull D down at 1.08 V and -40 C.
  +------------+  |     |    +---------+---+  +-----------v-----------------------+
  | row_decoder   |     |    | replica_timer |  | column_io x 8: precharge, 2:1 mux,|
  | predecode,    |<----+----| dummy rows,   |->| write driver, rail assist         |
- | wl_driver x16 | WLEN     | replica column|  | sense_amp x 8: StrongARM, SR latch|
+ | wl_driver x16 | WLEN     | replica column|  | sense_amp x 8: double tail, SR    |
  +---------------+  PRE_N SE WDEN WA DWL    |  +-----------+-----------------------+
                             +---------------+              v Q[7:0]
 ```
@@ -41,47 +48,96 @@ to VDD - Vtn through its access device, pull D down at 1.08 V and -40 C.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads (no block is drawn yet). Each names the run that made it.
-CPU is one run of the bench at one corner on this machine.
+Every figure is from the schematic with estimated wire loads. The Quatro-10T cell and a four by two array of it
+are drawn, but the tile's periphery is not, so no extracted netlist runs yet and the rows that the specification
+holds on the extracted tile are met on the schematic only. Each figure names the run that made it (listed below).
+CPU is one run of the bench (one sample) at one corner on this machine, with the other cores busy.
 
-| Row | Limit | Worst so far | Where | Source | Run | CPU of one run | Status |
-|---|---|---|---|---|---|---|---|
-| rw_typical | 0 bit errors | 0 | tt, 2 samples | schematic | CI | 40 min (tt, mismatch) | met |
-| rw_corners | 0 bit errors | 0 | every corner, 2 samples each | schematic, tile not extracted | CI | 40 min (ss_cold) | met on the schematic |
-| clk_to_q | at most 5 ns | 1.80 ns | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
-| wl_unselected_peak | at most 108 mV | 100.9 mV, mostly the power-up ramp | ss_cold sample 2 | schematic | CI | shared with rw_corners | met |
-| rw_distinct | 0 bit errors | in CI | tt | schematic | CI | about 20 min (tt) | in CI |
-| read_snm | at least 100 mV | 117.9 mV | ff_hot, 30 samples | schematic | CI | 2.6 s (tt) | met |
-| write_margin | at least 200 mV | 282.7 mV; no figure at ff_hot with mismatch | ss_cold, 30 samples | schematic | CI | about 60 s (ss_cold) | open |
-| sa_offset_sigma | at most 10 mV | 16.05 mV | ff_hot, 30 samples | schematic | S5 | 28 s (tt) | open |
-| bitline_split | at least 20 mV | 436 mV | ss_cold | schematic | S6 | 2 min (tt) | met |
-| sense margin (goal) | at least 20 mV | 340 mV | 436 - 6 x 16.05 | schematic | S5, S6 | | met |
-| qcrit_ratio | at least 1.5 | 1.97 | ss_cold | schematic | S7 | 35 s (tt, 78 runs) | met |
-| strike_10x | 0 flips | 0 | every corner | schematic | S7 | shared with qcrit_ratio | met |
-| qcrit_collapsed | at least 1.5 | 0.73 | ff_hot, rail at 0.45 V | schematic | S7 | shared with qcrit_ratio | open |
-| power | at most 0.2 mW | 0.422 mW | tt | schematic | S8 | 4.5 min (tt) | open |
-| retention_leakage (stretch) | at most 3 nA a bit | 77.5 nA | ff_hot | schematic | S9 | 30 s (ff_hot) | unmet, stretch |
-| model_split | at most 10% | | | model | | | not built |
-| model_read_fail (stretch) | below 1e-9 | | | model | | | not built |
-| logic_bench, logic_reset | 0 | | | | | | not built |
-| route_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | | | | | | not built |
+| Row | Limit | Worst | Where | Run | CPU of one run | Status |
+|---|---|---|---|---|---|---|
+| rw_typical, rw_corners | 0 bit errors | 0 | every corner, 2 samples each | CI | 30 min (tt, D8) | met on the schematic |
+| clk_to_q | at most 5 ns | 1.94 ns | ss_cold sample 1 | CI | shared with rw_corners | met on the schematic |
+| wl_unselected_peak | at most 108 mV | 25.9 mV | ff_hot sample 2 | CI | shared with rw_corners | met |
+| rw_missing_q_edges | 0 | 0 | every corner, 2 samples each | CI | shared with rw_corners | met |
+| rw_distinct, distinct_missing_q_edges | 0 | 0 | tt | CI | about 20 min | met |
+| read_snm | at least 100 mV | 142.4 mV | fs_hot sample 6 | CI | 2.5 s (tt) | met |
+| write_margin | at least 200 mV | 240 mV | ss_cold sample 2 | CI | 15 s (tt) | met |
+| sa_offset_sigma | at most 10 mV | 7.72 mV | fs_hot, 30 samples | CI | 20 s (tt) | met on the schematic |
+| sa_threshold_in_use | mean at most 5 mV | 6.13 mV | fs_hot, 30 samples | CI | shared with sa_offset_sigma | open |
+| bitline_split | at least 20 mV | 203 mV | sf_cold | CI | 93 s (tt) | met on the schematic |
+| sense margin (goal) | at least 20 mV | 157 mV | 203 - 6 x 7.72 | CI | | met on the schematic |
+| split_read_errors | 0 | 0 | every corner | CI | shared with bitline_split | met |
+| qcrit_ratio | at least 1.5 | 1.69 | ss_cold | CI | 35 s (tt, about 80 runs) | met |
+| strike_10x | 0 flips | 0 | every corner | CI | shared with qcrit_ratio | met |
+| qcrit_collapsed | at least 1.5 | 1.63 | ss_cold, rail floor 553 mV | CI | shared with qcrit_ratio | met |
+| strike_collapsed | 0 flips | 0 | every corner | CI | shared with qcrit_ratio | met |
+| power | at most 0.2 mW | 0.439 mW | tt | CI | 4.3 min | open |
+| power_read_errors | 0 | 0 | tt | CI | shared with power | met |
+| retention_leakage (stretch) | at most 3 nA a bit | 80.8 nA | ff_hot | CI | 30 s | unmet, stretch |
+| leakage_flipped_cells | 0 | 0 | ff_hot | CI | shared with retention_leakage | met |
+| tile_sa_offset_sigma | at most 10 mV | 7.10 mV | tt, 30 samples, schematic tile | CI | 20 s | met on the schematic; no layout yet |
+| model_split | at most 10% | | | | | not built |
+| model_read_fail (stretch) | below 1e-9 | | | | | not built |
+| logic_bench, logic_reset | 0 | | | | | not built |
+| route_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | | | | | not built |
+
+Per corner, from the runs made while designing (no mismatch where the row takes none):
+
+| Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| read_snm, worst of 30 (mV) | 180.5 | 189.3 | 146.3 | 175.6 | 142.4 |
+| write_margin, worst of 30 (mV) | 384 | 240 | 520 | 248 | 376 |
+| sa_offset sigma (mV) | 6.17 | 5.31 | 6.90 | 4.78 | 7.70 |
+| sa threshold in use, mean of the worst state (mV) | 4.87 | 4.07 | 5.60 | 3.73 | 6.12 |
+| split at SE (mV) | 228 | 216 | 230 | 203 | 218 |
+| word line to SE (ns) | 0.19 | 0.30 | 0.14 | 0.23 | 0.25 |
+| qcrit_ratio | 1.98 | 1.69 | 2.16 | 1.99 | 1.71 |
+| qcrit_collapsed_ratio | 1.92 | 1.63 | 2.09 | 1.92 | 1.66 |
+| rail floor in a write (mV) | 472 | 553 | 374 | 537 | 398 |
 
 Runs:
 
-- CI: the CI run of this landing (`make test` in a fresh clone), whose array runs gave the figures above. A plain
-  array run at tt without mismatch (`signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0`, with
-  trtol 20 then) took 28 CPU minutes, with 0 errors and 1.13 ns from clock to Q.
-- S4: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at ss_cold and sf_cold (284.8 mV
-  worst there), and `--samples 4` at ff_hot. The bench now bisects to 8 mV.
-- S5: `signoff sim signoff/reiquad.toml sa_offset --corner C --samples 30` at every corner (12.0 mV at tt).
-- S6: `signoff sim signoff/reiquad.toml read_split --corner C` at every corner (544 mV at tt).
-- S7: `signoff sim signoff/reiquad.toml seu --corner tt,ss_cold,ff_hot,sf_cold,fs_hot`.
-- S8: `signoff sim signoff/reiquad.toml power --corner tt`.
-- S9: `signoff sim signoff/reiquad.toml leakage --corner ff_hot` (2.14 nA a bit at tt).
+- CI: the fresh-clone run of `.ci/run` (`make test`) on this landing's design, 2026-12-23, 8 cores.
+- D1: `signoff sim signoff/reiquad.toml snm --corner C --samples 30` at each corner.
+- D2: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at each corner. sf_cold was run on
+  the bench as committed; the other corners were run before the word-line load of the bench followed the
+  0.30/0.30 um access devices, and fs_hot with an 8 ns stop time.
+- D3: `signoff sim signoff/reiquad.toml sa_offset --corner C --samples 30` at each corner. The tile row's bench is
+  the same deck under signoff/tile.toml, which runs it at tt only and draws other samples (7.10 mV there against
+  6.17 mV under signoff/reiquad.toml at tt, D3).
+- D4: `signoff sim signoff/reiquad.toml read_split --corner C` at each corner.
+- D5: `signoff sim signoff/reiquad.toml seu --corner C` at each corner.
+- D6: `signoff sim signoff/reiquad.toml power --corner tt`: 4.39 pJ a cycle, of which io 1.22 pJ, timer 0.95,
+  sense amplifiers 0.83, latches 0.62, cells 0.60 and decoder 0.16.
+- D8: `signoff sim signoff/reiquad.toml array_rw --corner C --samples 0` at each corner, on the design as
+  committed. CLK to Q was 1.27 ns at tt, 1.90 at ss_cold, 0.97 at ff_hot, 1.54 at sf_cold and 1.66 at fs_hot. The
+  rows themselves take two mismatch samples at each of the five corners in CI.
 
-The word line peak is taken over the whole run, power-up ramp included; outside the ramp it was 19 to 25 mV in the
-earlier runs that started from an operating point. The array run's cost is over the plan's 15 CPU minutes and the
-CI run over its 60 minutes; both stand in signoff/pending.
+The data lines sit up to 51 mV above VDD when the word line rises (dl_deficit_mv of -51 at ff_hot, D8), from the
+precharge's coupling; no row holds that figure.
+
+### Crossings
+
+Each block's shortest bench was run once at ff, 1.08 V and 85 C (`--corner ff_hot --at vdd=1.08`), where the first
+cut gave its lowest read SNM. ss at 1.08 V and -40 C is the ss_cold corner itself. The schematics hold no kit
+resistor or capacitor, so the res and cap corners move nothing until the tile is extracted, and that crossing
+waits for it.
+
+| Bench | Figure at ff, 1.08 V, 85 C | Limit |
+|---|---|---|
+| snm, 30 samples | 127.1 mV | at least 100 mV |
+| write_margin, 30 samples | 384 mV | at least 200 mV |
+| sa_offset, 30 samples | sigma 6.53 mV, threshold in use 5.27 mV | 10 mV; 5 mV (open, as at ff_hot) |
+| read_split | 198.5 mV, 0 read errors | at least 20 mV |
+| seu | qcrit_ratio 2.05, qcrit_collapsed_ratio 1.99 (floor 379 mV), no flips | 1.5; 0 |
+
+### CI
+
+`make test` in a fresh clone runs the tests and `signoff run` on signoff/reiquad.toml and signoff/tile.toml. On
+2026-12-23 it took 3639 s (61 minutes) on 8 cores, with 153 tests passed and both configurations OPEN, every
+failing item on the pending list. The ten array runs shared the cores with the short benches and took about 56
+minutes of wall time each. The eleven whole-macro runs alone are about 320 CPU minutes, so on 2 cores CI would
+exceed its 120 minutes; that stays a known limit.
 
 ## Use
 
@@ -93,8 +149,10 @@ signoff/pending.
 - `make test` runs what CI runs: the project's own tests, then `signoff run` on every configuration in signoff/,
   and prints signoff/pending.
 
-Both build the control netlist (Yosys onto the kit's cells) and the array decks first. `python3 sizing/sweep.py`
-writes the gm/ID and delay tables that the size comments cite.
+Both build the control netlist (Yosys onto the kit's cells), the tile's one-file schematic and the array decks
+first. PDK_ROOT must point at the folder that holds ihp-sg13g2. `python3 sizing/sweep.py` writes the gm/ID and
+delay tables that the size comments cite, and `python3 layout/tile.py` draws the cell and its four by two array
+into build/layout/.
 
 ## Layout of the repository
 
@@ -104,6 +162,7 @@ writes the gm/ID and delay tables that the size comments cite.
 | rtl, synth | the control logic and its mapping onto the kit's standard cells |
 | benches | ngspice decks and the scripts that generate or judge them |
 | sizing | gm/ID and delay sweeps and their tables |
+| layout | the gdstk script of the drawn cell and its array, and the picture of it in doc/ |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the project's own measurement and generation code |
-| doc | design review, design failures |
+| doc | design review, design failures, layout picture |

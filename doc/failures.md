@@ -16,7 +16,11 @@ BLB at VDD).
   up, P3 raises C against nothing, P4 turns off and the write completes. The assist (wa) follows CLK, and in a
   write the timer holds the word line one delay chain longer (two sg13g2_dlygate4sd3_1). N2 and N4 were widened
   and P3 and P4 lengthened to 1 um, after which the write completed at ss_cold for rail levels up to 0.55 V with
-  the rail back 0.3 ns before the word line fell.
+  the rail back 0.3 ns before the word line fell in that hand deck.
+- Correction: in the macro the rail did not come back first. The review of the first cut found it at 95% of VDD
+  0.12 to 0.58 ns after the word line fell at every corner (single writes, 16 cells on the rail), and every write
+  still completed. With P1 and P2 now on VDD the cell completes its flip through P2 once D falls, so the write no
+  longer leans on the rail's return.
 
 ## The 0-to-1 critical charge was at the 6T cell's
 
@@ -67,8 +71,10 @@ bit line at VDD already "wrote" the cell.
   under read disturb, and mismatch alone decides where it lands. In the macro this state does not arise (the
   written column always has one line driven low, and a half-selected column keeps its rail), but it shows that the
   floor is lower than it needs to be at the fast corner.
-- Fix: not made yet. A floor that follows VDD - Vtn, or a shorter collapse, is the next step; the row stays in
-  signoff/pending.
+- Fix: the bench now drives the bit lines with the column's own write driver through the mux, so one line is
+  always driven low as in the macro, and where even a low level at the supply writes the cell it prints the
+  supply with wm_at_supply = 1. P1 and P2 moved to VDD (see below), so a cell on the collapsed rail keeps A and B
+  at full swing. The worst of 30 samples is now 248 mV at sf_cold and 520 mV at ff_hot (see the README).
 
 ## The sense amplifier offset is over its limit
 
@@ -80,9 +86,21 @@ ff_hot and 12.25 at fs_hot, against 10 mV, with a mean near 11 mV at every corne
   the thresholds after a positive and a negative preset). The idle write driver hangs its data-gated stack node on
   DL or on DLB depending on WD, which gives about 12 mV of systematic offset at tt without mismatch. At ff_hot the
   latch pair's own offset is hardly divided by the input pair's gain, as the design review's DR6 warned.
-- Fix: not made yet. Inverters between the StrongARM and a NOR latch took the memory to 0.2 mV in a hand test, and
-  the write driver's enable devices belong next to DL and DLB so that an idle driver loads both lines alike. The
-  row stays in signoff/pending.
+- Fix: the write driver's enable devices now sit next to DL and DLB, which took the systematic offset at tt from
+  about +12 to -2 mV (`signoff sim signoff/tile.toml sa_offset --corner tt --samples 0`). Inverters now isolate the
+  latch outputs from the SR latch, and the memory and the write-data shift are under 0.75 mV in every sample.
+- The sigma then needed a new amplifier. Attempts, each 30 samples at ff_hot in the reworked bench (DL and DLB
+  floating on the bit lines through the mux, four states):
+  - A double tail with NMOS switches on the integrating nodes gave 17.2 mV over the 26 samples that landed inside
+    the search's range. The switches release only at Vtn, when the input pair is deep in triode and has no gain.
+  - An input stage integrating onto two nodes that feed the PMOS inputs of a second StrongARM, input pair
+    4.00/0.30 um and latch NMOS 1.00/0.20 um: 9.02 mV, worst-state threshold 7.44 mV on average.
+  - The same with the input pair at 6.00/0.40 um and the latch NMOS at 1.50/0.40 um: 6.90 mV at ff_hot and 7.70 at
+    fs_hot, the worst corner. The row is met at every corner. With mismatch on one pair alone at ff_hot the shares
+    were 4.33 mV (input pair), 2.88 (latch NMOS), 4.84 (latch stage PMOS inputs) and 2.55 (latch PMOS), so the
+    latch stage's PMOS inputs are the next to grow.
+- The mean of the worst-state threshold is 5.60 mV at ff_hot and 6.12 at fs_hot against the plan's 5 mV, and that
+  row stands in signoff/pending.
 
 ## Power is twice its limit
 
@@ -92,8 +110,15 @@ ff_hot and 12.25 at fs_hot, against 10 mV, with a mean near 11 mV at every corne
   after each write. Each rail carries the high nodes of 16 cells, whose large N2 and N4 gates follow it. The timer
   draws 0.89 pJ and the latches 0.62 pJ. The split at SE is also about 450 mV, twice what sensing needs, so the
   bit lines swing further than planned.
-- Fix: not made yet. A rail split by row group, a higher floor, an earlier SE (more replica cells) and a lighter timer
-  are the candidates; the row stays in signoff/pending.
+- Second attempt: P1 and P2 off the rail, so that it carries only the C and D nodes, and precharge held off until
+  WDEN has fallen. `signoff sim signoff/reiquad.toml power --corner tt` then gave 0.433 mW (4.33 pJ a cycle): io
+  1.28 pJ, timer 0.94, sense amplifiers 0.72 (the new amplifier's larger pairs), latches 0.62, cells 0.60 (the
+  cells' own supply now restores A and B) and decoder 0.16. The io share fell by 0.8 pJ, and the rest took it back.
+- Third attempt: SE at about 220 mV of split in place of 620 (see the split note below). Power rose to 0.439 mW:
+  io fell by 0.064 pJ, and the sense amplifiers drew 0.111 pJ more, since the latch now resolves from a smaller
+  input (`signoff sim signoff/reiquad.toml power --corner tt`).
+- Next: a word line split by A[0], so that no column is half selected, and a look at the amplifier's energy in a
+  decision. The row stays in signoff/pending.
 
 ## The split at SE is far above the plan's window
 
@@ -104,8 +129,11 @@ than sensing needs and the word line stays up longer.
 - Cause: word line to SE is 0.36 ns at tt against the plan's 0.2 ns. The skewed detector on the replica data line
   switches only near 0.3 V, the buf_8 after it adds about 0.1 ns, and four replica cells discharge a copy of the
   whole sensed load.
-- Fix: not made yet. More replica cells or a detector that trips higher would bring SE forward.
-
+- Fix: all sixteen cells of the replica column now read, the detector watches the replica bit line instead of
+  the data line behind the mux (the mux limits sixteen cells' current), and in a read the word line comes off
+  from the detector, ahead of the SE buffer. The split at SE is now 203 to 230 mV over the five corners, and word
+  line to SE 0.19 ns at tt (`signoff sim signoff/reiquad.toml read_split --corner C`). Eight replica cells on
+  the bit line still gave 340 mV at tt.
 ## The replica timer has no operating point at ss_cold
 
 Alone, and in benches that hold it, replica_timer's operating point fails at ss_cold: the direct Newton start gives
@@ -114,3 +142,56 @@ NaN, and gmin and source stepping then fail. It converges at ss and 25 C and at 
 - Cause: not found. The delay gates and the dummy rows start from an undefined state.
 - Workaround in the benches: the write margin bench sets .nodeset on the delay chain and wlen; the array, power and
   leakage benches start with uic. `option noopiter` also passed in a hand run.
+
+## KLU stalled the power and leakage runs
+
+With `.options klu`, the power deck stopped at 47.9 ns with "timestep too small" on the clock buffer after 1718 s
+of CPU (tt), and again ran past 494 s with the default trtol, against 276 s to the end without KLU. The leakage
+deck had not finished after 684 s, against 31 s without it. The same option gave 17% less CPU with identical
+figures on read_split (87 s against 105 s, tt), the same figures on snm, and a clean array run at tt (0 bit errors,
+32 CPU minutes, `signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0`).
+
+- Cause: not found. Only these two decks carry the 0 V sources that split the supply current by block, and that
+  was not tested as the cause.
+- Fix: power and leakage stay on the default solver, each with a comment that says why; every other transient
+  bench uses KLU.
+
+## The write margin fell under its limit with P1 and P2 on VDD
+
+With P1 and P2 moved from the rail to VDD (0.15/0.40 um) and N5 at 0.33/0.13 um, write_margin gave 196 mV for the
+worst of 30 samples at sf_cold (`signoff sim signoff/reiquad.toml write_margin --corner sf_cold --samples 30`).
+
+- Cause: near threshold N5 barely pulls A below P1, which now runs at full strength from VDD, and the driver and
+  mux add about 60 mV on the low side. The rail does not set this margin: with the rail held at 0 V it stayed at
+  232 mV without mismatch.
+- Fix: N5 and N6 at 0.30/0.30 um, which pull A down harder near threshold, and P1 and P2 at 0.15/0.35 um. The worst
+  of 30 samples is 248 mV at sf_cold. The read current fell only from 77 to 69 uA at tt.
+
+## Extra gate capacitance on A and B lowered the critical charge
+
+MOS capacitors added on A and B took qcrit_ratio at ss_cold from 1.36 to 1.08, and every other size of N2 and N4
+lowered it too (1.34 at 2.0/0.40 um, 1.47 at 3.0/0.30, 1.42 at 6.0/0.60, against 1.58 at 4.0/0.40, seu bench at
+ss_cold with P1 and P2 at 0.15/0.40).
+
+- Cause: a 0-to-1 strike on A is lost only once N3 pulls B low, and P2 must hold B up against it. Capacitance
+  slows A, and it also slows B's recovery.
+- Fix: N2 and N4 stay at 4.0/0.40 um, and P1 and P2 were shortened to 0.35 um, which gives 1.69 at ss_cold.
+
+
+## The drawn cell's first DRC and LVS runs
+
+The first layout of the quatro10t cell (layout/tile.py) failed the kit's KLayout DRC deck on poly pads too close
+(Gat.b, 0.10 to 0.12 um against 0.18), via pads too close to Metal1 wires (M1.b), a 0.02 um Metal2 notch (M2.b) and
+Metal1 pads under the minimum area (M1.d). In the four by two array, signoff's LVS then refused the vdd rail of each
+row and the cell's top vss rail, which reached their nets only through the well or the substrate.
+
+- Cause: pads placed at the drawn device pitch, and rails that abut only by their ties.
+- Fix: pads moved apart and narrowed, the notch filled, a Metal2 vdd strap and a Metal3 vss strap joining the rails
+  by metal. Both the cell and the array now show zero DRC errors and match in LVS (scratch configurations, outside
+  CI). KLayout's own LVS reader counts the `$` comments of cells/quatro10t.sp as pins and does not read X lines as
+  devices, so its run takes a copy with both rewritten; Magic and netgen read the file as it is.
+
+## A zero-width device stopped the simulator
+
+With sixteen replica cells the device that stood for the idle access drains was first left at w=0, and ngspice
+crashed during gmin stepping (read_split, tt). The device is removed now, not set to zero.
