@@ -8,7 +8,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
-import tile  # noqa: E402
+import quatro10t  # noqa: E402
 
 PORTS = {"bl", "blb", "wl", "vddc", "vdd", "vss"}
 
@@ -97,7 +97,7 @@ def test_bounding_box_is_as_printed(drawn):
     box = layout.cell("quatro10t").dbbox()
     assert (box.left, box.bottom) == pytest.approx((0.0, 0.0), abs=1e-6)
     assert (box.width(), box.height()) == pytest.approx((width, height), abs=1e-6)
-    assert (width, height) == pytest.approx((tile.WIDTH, tile.HEIGHT))
+    assert (width, height) == pytest.approx((quatro10t.WIDTH, quatro10t.HEIGHT))
 
 
 def test_pairs_sit_at_opposite_corners_as_printed(drawn):
@@ -127,11 +127,11 @@ def test_pairs_sit_at_opposite_corners_as_printed(drawn):
 
 def test_spacing_of_known_rectangles():
     drains = {"a": [(0.0, 0.0, 1.0, 1.0), (5.0, 5.0, 6.0, 6.0)], "d": [(4.0, 1.0, 5.0, 2.0), (1.0, 4.0, 2.0, 5.0)]}
-    assert tile.spacing(drains, "a", "d") == pytest.approx(3.0)
-    assert tile.spacing(drains, "d", "a") == pytest.approx(3.0)
-    assert tile.distance((0.0, 0.0, 1.0, 1.0), (4.0, 5.0, 5.0, 6.0)) == pytest.approx(5.0)
+    assert quatro10t.spacing(drains, "a", "d") == pytest.approx(3.0)
+    assert quatro10t.spacing(drains, "d", "a") == pytest.approx(3.0)
+    assert quatro10t.distance((0.0, 0.0, 1.0, 1.0), (4.0, 5.0, 5.0, 6.0)) == pytest.approx(5.0)
     with pytest.raises(KeyError):
-        tile.spacing(drains, "a", "c")
+        quatro10t.spacing(drains, "a", "c")
 
 
 def test_array_is_as_printed(drawn):
@@ -140,8 +140,8 @@ def test_array_is_as_printed(drawn):
     width, height = (float(value) for value in figures["array_um"].split(" x "))
     box = top.dbbox()
     assert (box.left, box.bottom, box.width(), box.height()) == pytest.approx((0.0, 0.0, width, height), abs=1e-6)
-    assert width == pytest.approx(2 * tile.WIDTH)
-    assert height == pytest.approx(4 * tile.HEIGHT - 3 * 0.40)
+    assert width == pytest.approx(2 * quatro10t.WIDTH)
+    assert height == pytest.approx(4 * quatro10t.HEIGHT - 3 * 0.40)
     assert sum(1 for _ in top.each_inst()) == 8
     texts = {shape.text.string for index in array.layer_indexes() for shape in top.shapes(index).each()
              if shape.is_text()}
