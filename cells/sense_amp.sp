@@ -14,11 +14,11 @@ XP2 fp se vdd vdd sg13_lv_pmos w=1.50u l=0.13u
 * has fallen by a PMOS threshold, while the input pair still has gain. NMOS switches on fn and fp, as in
 * the usual double tail, release only at an NMOS threshold, with the pair deep in triode at ff_hot.
 xi0 se_n se vdd vss sg13g2_inv_1
-XP5 y1 fn vdd vdd sg13_lv_pmos w=4.00u l=0.30u  $ 1.2 um2, 2.8 mV sigma of the pair before the input stage's gain
-XP6 y2 fp vdd vdd sg13_lv_pmos w=4.00u l=0.30u
+XP5 y1 fn vdd vdd sg13_lv_pmos w=12.00u l=0.15u  $ 1.8 um2, 2.3 mV sigma of the pair; wide, so the latch fires while the input pair still has gain (0.9 at fs_hot, 0.46 at 4.00/0.30)
+XP6 y2 fp vdd vdd sg13_lv_pmos w=12.00u l=0.15u
 XP3 outp outn y1 vdd sg13_lv_pmos w=2.00u l=0.20u  $ 0.4 um2, divided by both stages' gain
 XP4 outn outp y2 vdd sg13_lv_pmos w=2.00u l=0.20u
-XN3 outp outn vss vss sg13_lv_nmos w=1.50u l=0.40u  $ 0.6 um2: they turn on once an output passes Vtn, before much gain, so their offset is hardly divided
+XN3 outp outn vss vss sg13_lv_nmos w=1.50u l=0.40u  $ 0.6 um2: XP5 and XP6 charge the outputs hard enough that their offset is divided by ten or more
 XN4 outn outp vss vss sg13_lv_nmos w=1.50u l=0.40u
 XN5 outp se_n vss vss sg13_lv_nmos w=0.50u l=0.13u  $ reset low while SE is low
 XN6 outn se_n vss vss sg13_lv_nmos w=0.50u l=0.13u
