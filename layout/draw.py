@@ -28,6 +28,7 @@ VIA = 0.19
 VIA_PAD = 0.29
 WIRE1 = 0.26
 WIRE2 = 0.20
+GATE_SPACE = 0.18  # GatPoly space (Gat.b)
 
 class Drawing:
     """One block drawn in its own coordinates, x measured from its centre line at `center`. The drains of the
@@ -78,15 +79,21 @@ class Drawing:
         self.rect(METAL1, x - VIA / 2 - 0.01, y - VIA_PAD / 2, x + VIA / 2 + 0.01, y + VIA_PAD / 2)
         self.rect(METAL2, x - VIA / 2 - 0.005, y - VIA_PAD / 2, x + VIA / 2 + 0.005, y + VIA_PAD / 2)
 
-    def strip(self, y, items):
-        """One Activ row of source/drain heads and gates, centred on x = 0; items alternate ('sd', net) and
-        ('gate', w, l). Returns the x of each head's contacts and each gate's (left, right) edges."""
-        lengths = [HEAD + NECK if index in (0, len(items) - 1) else HEAD + 2 * NECK if item[0] == "sd" else item[2]
+    def strip(self, y, items, x=0.0):
+        """One Activ row of source/drain heads and gates, centred on `x`; items alternate ('sd', net) and
+        ('gate', w, l), and ('join',) in place of a head joins two gates in series without a contact. Returns the
+        x of each head's contacts and each gate's (left, right) edges."""
+        lengths = [GATE_SPACE if item[0] == "join" else
+                   HEAD + NECK if index in (0, len(items) - 1) else HEAD + 2 * NECK if item[0] == "sd" else item[2]
                    for index, item in enumerate(items)]
-        x = -sum(lengths) / 2
+        x -= sum(lengths) / 2
         places = []
         for index, (item, length) in enumerate(zip(items, lengths)):
-            if item[0] == "gate":
+            if item[0] == "join":
+                w = min(items[index - 1][1], items[index + 1][1])
+                self.rect(ACTIV, x, y - w / 2, x + length, y + w / 2)
+                places.append(x + length / 2)
+            elif item[0] == "gate":
                 _, w, l = item
                 self.rect(ACTIV, x - NECK, y - w / 2, x + l + NECK, y + w / 2)
                 self.rect(GATPOLY, x, y - w / 2 - ENDCAP, x + l, y + w / 2 + ENDCAP)
