@@ -8,7 +8,7 @@ from draw import (ACTIV, CONT, CONTACT, GATPOLY, HEAD, METAL1, METAL1_TEXT, META
                   PSD, VIA, VIA2, VIA_PAD, WIRE1, WIRE2, Drawing)
 
 WIDTH = 7.80
-HEIGHT = 15.00
+HEIGHT = 15.20
 METAL3_TEXT = (30, 25)
 
 # bit line strips: Activ columns under the array's Metal2 lines, gates across them
@@ -16,6 +16,16 @@ STRIPS = [(0.32, 1.32), (2.60, 3.60), (4.20, 5.20), (6.48, 7.48)]
 BIT_LINES = [("bl0", 0.60), ("blb0", 3.30), ("bl1", 4.50), ("blb1", 7.20)]
 COLUMN_RAILS = [("vddc0", 1.95, 1.52), ("vddc1", 5.85, 6.28)]  # array x, x inside
 DATA_STUBS = [1.10, 2.78, 5.02, 6.70]  # dl, dlb, dl, dlb from each strip's data head
+LOGIC_STEP = 5.02  # second rail assist gate pair, drawn as the first moved right
+ASSIST_STEP = 5.70  # second header and pull-down
+ROW1, ROW2, ROW3 = 2.46, 3.00, 3.56  # contact rows in the N/P gap of the write driver
+UPPER_RAIL = 9.70
+SEL1_X = 1.96 + LOGIC_STEP
+OFF_X = 0.61  # rail assist gate output, left of the logic strip
+OFF1_X = OFF_X + ASSIST_STEP
+TIE_X = 7.57
+OFF_Y = 7.88
+VDD_TIE_X = 0.19
 
 
 def contact_row(cell, x0, x1, y):
@@ -28,10 +38,14 @@ def contact_row(cell, x0, x1, y):
     cell.rect(METAL1, first - 0.13, y - 0.13, first + (count - 1) * 0.34 + 0.13, y + 0.13)
 
 
-def via2(cell, x, y):
+def via2(cell, x, y, upright=False):
+    """Via2 with its Metal3 end caps left and right, or above and below on a vertical Metal3 wire."""
     cell.rect(VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     cell.rect(METAL2, x - VIA / 2 - 0.005, y - VIA_PAD / 2, x + VIA / 2 + 0.005, y + VIA_PAD / 2)
-    cell.rect(METAL3, x - VIA_PAD / 2, y - VIA / 2 - 0.005, x + VIA_PAD / 2, y + VIA / 2 + 0.005)
+    if upright:
+        cell.rect(METAL3, x - WIRE2 / 2, y - VIA_PAD / 2, x + WIRE2 / 2, y + VIA_PAD / 2)
+    else:
+        cell.rect(METAL3, x - VIA_PAD / 2, y - VIA / 2 - 0.005, x + VIA_PAD / 2, y + VIA / 2 + 0.005)
 
 
 def stack(cell, x, y):
@@ -134,6 +148,7 @@ def bit_line_block(cell, top):
     control_line(cell, "sel1", sel1_y)
     control_line(cell, "sel0", sel0_y)
     via2(cell, left, sel1_y)
+    cell.rect(METAL2, left - WIRE2 / 2, sel1_y - 0.145, left + WIRE2 / 2, sel1_y + 0.575)  # area
     cell.rect(METAL2, left - WIRE2 / 2, n_sel_y, left + WIRE2 / 2, sel0_y)
     via2(cell, left, sel0_y)
     cell.rect(METAL2, right - WIRE2 / 2, sel0_y, right + WIRE2 / 2, sel1_y)
@@ -152,16 +167,16 @@ def bit_line_block(cell, top):
     for stub in (DATA_STUBS[1], DATA_STUBS[3]):
         cell.rect(METAL2, stub - WIRE2 / 2, bus_y, stub + WIRE2 / 2, data_y)
         via2(cell, stub, bus_y)
-    return dict(bus_y=bus_y, sel0=left, sel1=aside, pre_n=WIDTH / 2, sel_y=n_sel_y)
+    return dict(bus_y=bus_y, sel0=left, sel1=aside, pre_n=WIDTH / 2, pre_y=pre_y, sel_y=n_sel_y, vddc_y=jog,
+                vdd_y=a_top - 0.15)
 
 
 def draw():
     cell = Drawing("column_io", 0.0)
-    top = HEIGHT
-
     cell.substrate_rail(0.0, 0.0, WIDTH)
-    levels = bit_line_block(cell, top)
-    logic_rows(cell)
+    levels = bit_line_block(cell, HEIGHT)
+    places = logic_rows(cell)
+    wire_lower(cell, places, levels)
     return cell
 
 
@@ -173,15 +188,12 @@ def logic_rows(cell):
     """Write driver and column gates in two rows around the lower vdd rail, rail assist and inverters above."""
     n_logic, p_logic = 1.83, 4.36
     places = {}
-    for column, center in ((0, 1.435), (1, WIDTH - 1.435)):
+    for column in (0, 1):
         nand, inv = f"off{column}_n", f"off{column}"
-        sel = f"sel{column}"
-        n_items = [("sd", nand), gate(0.74), ("sd", "net1"), gate(0.74), ("sd", "vss"), gate(0.74), ("sd", inv)]
-        p_items = [("sd", "vdd"), gate(1.12), ("sd", nand), gate(1.12), ("sd", "vdd"), gate(1.12), ("sd", inv)]
-        if column:
-            n_items, p_items = n_items[::-1], p_items[::-1]
-        places[f"n{column}"] = cell.strip(n_logic, n_items, center)
-        places[f"p{column}"] = cell.strip(p_logic, p_items, center)
+        n_items = [("sd", inv), gate(0.74), ("sd", "vss"), gate(0.74), ("sd", "net1"), gate(0.74), ("sd", nand)]
+        p_items = [("sd", inv), gate(1.12), ("sd", "vdd"), gate(1.12), ("sd", nand), gate(1.12), ("sd", "vdd")]
+        places[f"n{column}"] = cell.strip(n_logic, n_items, 1.435 + column * LOGIC_STEP)
+        places[f"p{column}"] = cell.strip(p_logic, p_items, 1.435 + column * LOGIC_STEP)
     wide = gate(1.50)
     places["wn"] = cell.strip(1.45, [("sd", "dl"), wide, ("join",), wide, ("sd", "vlow"), wide, ("join",), wide,
                                      ("sd", "dlb")], WIDTH / 2)
@@ -201,7 +213,7 @@ def logic_rows(cell):
     one = gate(1.00)
     p_upper = 7.05
     places["h0"] = cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "vddc0"), one, ("sd", "vdd")], 1.05)
-    places["h1"] = cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "vddc1"), one, ("sd", "vdd")], WIDTH - 1.05)
+    places["h1"] = cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "vddc1"), one, ("sd", "vdd")], 1.05 + ASSIST_STEP)
     places["pre"] = cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "dlb"), gate(0.50), ("sd", "dl"), one,
                                          ("sd", "vdd")], 3.035)
     places["ip"] = cell.strip(7.11, [("sd", "wd_n"), gate(1.12), ("sd", "vdd"), gate(1.12), ("sd", "wden_n")], 5.02)
@@ -210,17 +222,207 @@ def logic_rows(cell):
     # RAIL ASSIST PULL-DOWNS AND INVERTERS
     half = gate(0.50)
     places["s0"] = cell.strip(8.60, [("sd", "vddc0"), half, ("join",), half, ("sd", "vss")], 1.50)
-    places["s1"] = cell.strip(8.60, [("sd", "vss"), half, ("join",), half, ("sd", "vddc1")], 6.57)
+    places["s1"] = cell.strip(8.60, [("sd", "vddc1"), half, ("join",), half, ("sd", "vss")], 1.50 + ASSIST_STEP)
     places["in"] = cell.strip(8.72, [("sd", "wd_n"), gate(0.74), ("sd", "vss"), gate(0.74), ("sd", "wden_n")], 5.02)
 
-    # UPPER VSS RAIL
-    cell.rect(PSD, 0.0, 9.42, WIDTH, 9.78)
-    cell.rect(ACTIV, 0.40, 9.45, WIDTH - 0.40, 9.75)
+    # UPPER VSS RAIL, high enough for the inverter input contacts under it
+    cell.rect(PSD, 0.0, UPPER_RAIL + 0.02, WIDTH, UPPER_RAIL + 0.38)
+    cell.rect(ACTIV, 0.40, UPPER_RAIL + 0.05, WIDTH - 0.40, UPPER_RAIL + 0.35)
     for step in range(20):
         x = 0.58 + 0.34 * step
-        cell.rect(CONT, x - 0.08, 9.52, x + 0.08, 9.68)
-    cell.rect(METAL1, 0.0, 9.40, WIDTH, 9.80)
+        cell.rect(CONT, x - 0.08, UPPER_RAIL + 0.12, x + 0.08, UPPER_RAIL + 0.28)
+    cell.rect(METAL1, 0.0, UPPER_RAIL, WIDTH, UPPER_RAIL + 0.40)
     return places
+
+
+def metal(cell, layer, x0, y0, x1, y1, width=WIRE2):
+    """A straight Metal2 or Metal3 wire between two points."""
+    cell.wire(layer, [(x0, y0), (x1, y1)], width)
+
+
+def strap(cell, x, y0, y1):
+    cell.rect(METAL1, x - WIRE1 / 2, y0, x + WIRE1 / 2, y1)
+
+
+def through_poly(cell, x0, x1, y0, y1):
+    cell.rect(GATPOLY, x0, y0, x1, y1)
+
+
+def pad(cell, x0, y0, x1, y1):
+    """Metal1 around a contact and its via, large enough for the Metal1 area rule."""
+    cell.rect(METAL1, x0, y0, x1, y1)
+
+
+def logic_column(cell, dx, sel_x, off_top):
+    """NAND and inverter of one rail assist: gates through the N/P gap, output on Metal2 at the left head."""
+    for g0 in (0.78, 1.37, 1.96):
+        through_poly(cell, g0 + dx, g0 + 0.13 + dx, 2.20, 3.80)
+    for x in (1.14 + dx, 2.32 + dx):
+        strap(cell, x, 4.36, 5.60)
+    strap(cell, 1.14 + dx, 0.40, 1.83)
+
+    # off_n: NAND output to the inverter gate
+    cell.rect(METAL1, 0.77 + dx, ROW2 - 0.13, 2.45 + dx, ROW2 + 0.13)
+    strap(cell, 1.73 + dx, ROW2, 4.36)
+    strap(cell, 2.32 + dx, 1.83, ROW2)
+    cell.poly_contact(0.90 + dx, ROW2)
+
+    # sel on the NMOS side input, wa on the output side input
+    cell.poly_contact(1.27 + dx, ROW3)
+    cell.via(1.27 + dx, ROW3)
+    pad(cell, 1.10 + dx, ROW3 - 0.15, 1.41 + dx, ROW3 + 0.15)
+    metal(cell, METAL2, 1.27 + dx, ROW3, sel_x, ROW3)
+    cell.poly_contact(1.85 + dx, ROW1)
+    cell.via(1.85 + dx, ROW1)
+    pad(cell, 1.70 + dx, ROW1 - 0.15, 2.01 + dx, ROW1 + 0.15)
+    cell.rect(METAL2, 1.75 + dx, ROW1 - 0.575, 1.95 + dx, ROW1 + 0.145)
+    via2(cell, 1.85 + dx, ROW1)
+
+    # off: output heads to Metal2
+    for y in (1.83, 4.36):
+        cell.via(OFF_X + dx, y)
+    metal(cell, METAL2, OFF_X + dx, 1.83, OFF_X + dx, off_top)
+
+
+def assist_column(cell, dx):
+    """Header gates joined over the header, the pull-down gate straight under one of them, diode gate to vddc."""
+    cell.rect(GATPOLY, 0.40 + dx, 7.70, 1.41 + dx, 7.90)
+    through_poly(cell, 1.28 + dx, 1.41 + dx, 7.55, 8.35)
+    cell.poly_contact(OFF_X + dx, OFF_Y)
+    cell.via(OFF_X + dx, OFF_Y)
+    pad(cell, OFF_X - 0.13 + dx, OFF_Y - 0.175, OFF_X + 0.13 + dx, OFF_Y + 0.175)
+    strap(cell, 1.05 + dx, 7.05, 8.60)
+    cell.rect(METAL1, 1.05 + dx, 7.97, 1.87 + dx, 8.23)
+    cell.poly_contact(1.74 + dx, 8.10)
+    for x in (0.46 + dx, 1.64 + dx):
+        strap(cell, x, 6.00, 7.05)
+    strap(cell, 1.95 + dx, 8.60, UPPER_RAIL)
+
+
+def wire_lower(cell, places, levels):
+    # CONTROL AND DATA INPUT LINES through the write driver gap
+    for name, y in (("wa", ROW1), ("wd", ROW2), ("wden", ROW3)):
+        control_line(cell, name, y)
+
+    # RAIL ASSIST LOGIC
+    logic_column(cell, 0.0, levels["sel0"], OFF_Y)
+    logic_column(cell, LOGIC_STEP, SEL1_X, 5.00)
+    metal(cell, METAL2, OFF_X + LOGIC_STEP, 5.00, OFF1_X, 5.00)
+    metal(cell, METAL2, OFF1_X, 5.00, OFF1_X, OFF_Y)
+    metal(cell, METAL2, levels["sel0"], levels["sel_y"], levels["sel0"], ROW3)
+
+    # sel1 crosses vddc1 on a Metal3 jumper under the data buses
+    jumper = UPPER_RAIL + 0.30
+    metal(cell, METAL2, levels["sel1"], levels["sel_y"], levels["sel1"], jumper)
+    via2(cell, levels["sel1"], jumper)
+    metal(cell, METAL3, levels["sel1"], jumper, SEL1_X, jumper)
+    via2(cell, SEL1_X, jumper)
+    metal(cell, METAL2, SEL1_X, jumper, SEL1_X, ROW3)
+
+    # HEADERS AND PULL-DOWNS
+    assist_column(cell, 0.0)
+    assist_column(cell, ASSIST_STEP)
+    metal(cell, METAL2, 1.52, levels["vddc_y"], 1.52, 8.10)
+    cell.via(1.52, 8.10)
+    metal(cell, METAL2, 6.28, levels["vddc_y"], 6.28, 8.60)
+    cell.via(6.28, 8.60)
+    cell.rect(METAL1, 6.18, 8.47, 1.05 + ASSIST_STEP, 8.73)
+
+    # WRITE DRIVER GATES: wden above the NMOS, wden_n under the PMOS, wd_n and wd straight through
+    for x0 in (3.23, 4.44):
+        cell.rect(GATPOLY, x0, 2.20, x0 + 0.13, ROW1)
+        cell.rect(GATPOLY, x0, ROW3, x0 + 0.13, 3.80)
+    for y in (ROW1, ROW3):
+        for x in (3.21, 4.59):
+            cell.poly_contact(x, y)
+        cell.rect(METAL1, 3.21, y - 0.13, 4.59, y + 0.13)
+    for x0 in (3.54, 4.13):
+        through_poly(cell, x0, x0 + 0.13, 2.20, 3.80)
+    cell.rect(GATPOLY, 3.26, ROW2 - 0.15, 3.67, ROW2 + 0.15)
+    for x in (3.41, 4.24):
+        cell.poly_contact(x, ROW2)
+        pad(cell, x - 0.155, ROW2 - 0.15, x + 0.155, ROW2 + 0.15)
+    strap(cell, 3.90, 4.55, 5.60)
+    cell.label(METAL1_TEXT, "vlow", 3.90, 1.45)
+
+    # wden: bar to its line; wd: contact onto its line
+    cell.via(3.83, ROW1)
+    cell.rect(METAL2, 3.73, ROW1 - 0.145, 3.93, ROW3 + 0.145)
+    via2(cell, 3.83, ROW3)
+    cell.via(4.24, ROW2)
+    cell.rect(METAL2, 4.14, ROW2 - 0.575, 4.34, ROW2 + 0.145)
+    via2(cell, 4.24, ROW2)
+
+    # wd_n and wden_n up to the inverter heads
+    cell.via(3.41, ROW2)
+    cell.wire(METAL2, [(3.41, ROW2), (3.41, 5.95), (4.43, 5.95), (4.43, 6.80)], WIRE2)
+    cell.via(4.24, ROW3)
+    cell.wire(METAL2, [(4.24, ROW3), (4.24, 5.50), (5.61, 5.50), (5.61, 6.80)], WIRE2)
+    for x in (4.43, 5.61):
+        cell.via(x, 6.80)
+
+    # INVERTERS, inputs contacted under the upper vss rail
+    for x0 in (4.66, 5.25):
+        through_poly(cell, x0, x0 + 0.13, 7.67, 8.35)
+    for x in (4.43, 5.61):
+        strap(cell, x, 7.11, 8.72)
+    strap(cell, 5.02, 6.00, 7.11)
+    strap(cell, 5.02, 8.72, UPPER_RAIL)
+    for x, gate_x0, gate_x1, left in ((4.56, 4.41, 4.79, 4.42), (5.46, 5.25, 5.61, 5.33)):
+        cell.poly_contact(x, 9.33)
+        cell.rect(GATPOLY, gate_x0, 9.18, gate_x1, 9.48)
+        cell.via(x, 9.36)
+        pad(cell, left, 9.20, left + 0.29, 9.52)
+        cell.rect(METAL2, x - 0.10, 9.36 - 0.575, x + 0.10, 9.36 + 0.145)
+        via2(cell, x, 9.36, upright=True)
+    cell.wire(METAL3, [(4.56, 9.36), (4.56, 8.55), (5.21, 8.55), (5.21, 4.05)], WIRE2)
+    via2(cell, 5.21, 4.05, upright=True)
+    metal(cell, METAL2, 5.21, 4.05, 5.21, ROW2)
+    via2(cell, 5.21, ROW2)
+    cell.wire(METAL3, [(5.46, 9.36), (5.46, 9.00), (5.87, 9.00), (5.87, ROW3)], WIRE2)
+
+    # DATA LINE PRECHARGE GATES
+    cell.rect(GATPOLY, 2.38, 7.70, 3.90, 7.90)
+    cell.rect(GATPOLY, 2.97, 7.30, 3.10, 7.90)
+    cell.poly_contact(3.90, 7.85)
+    cell.via(3.90, 7.85)
+    pad(cell, 3.745, 7.70, 4.055, 8.00)
+    metal(cell, METAL2, levels["pre_n"], levels["pre_y"], levels["pre_n"], 7.85)
+    for x in (2.15, 3.92):
+        strap(cell, x, 6.00, 7.05)
+
+    # DL: bus, precharge head, both driver heads, out at the bottom
+    for y in (1.45, 4.55):
+        cell.via(3.00, y)
+    cell.rect(METAL2, 3.10, 0.0, 3.30, 0.55)
+    cell.wire(METAL2, [(3.20, 0.55), (3.00, 0.55), (3.00, 6.37), (3.33, 6.37), (3.33, levels["bus_y"])],
+              WIRE2)
+    cell.via(3.33, 7.05)
+    cell.via(3.33, levels["bus_y"])
+    cell.label(METAL2_TEXT, "dl", 3.20, 0.20)
+
+    # DLB: Metal3 bus through the precharge head, over the inverter wires on Metal3, down the driver heads
+    metal(cell, METAL2, DATA_STUBS[1], levels["bus_y"], DATA_STUBS[1], 6.85)
+    cell.via(DATA_STUBS[1], 7.05)
+    via2(cell, DATA_STUBS[1], 6.85)
+    cell.wire(METAL3, [(DATA_STUBS[1], 6.85), (4.79, 6.85), (4.79, 4.55)], WIRE2)
+    via2(cell, 4.79, 4.55, upright=True)
+    for y in (1.45, 4.55):
+        cell.via(4.79, y)
+    cell.wire(METAL2, [(4.79, 4.55), (4.79, 0.55), (4.60, 0.55)], WIRE2)
+    cell.rect(METAL2, 4.50, 0.0, 4.70, 0.55)
+    cell.label(METAL2_TEXT, "dlb", 4.60, 0.20)
+
+    # VSS TIE between the two substrate rails, along the right edge
+    for y in (0.20, UPPER_RAIL + 0.20):
+        cell.via(TIE_X, y)
+    metal(cell, METAL2, TIE_X, 0.20, TIE_X, UPPER_RAIL + 0.20)
+
+    # VDD TIE from the lower rail up to the precharge sources, along the left edge
+    cell.via(VDD_TIE_X, 5.80)
+    cell.via(VDD_TIE_X, levels["vdd_y"])
+    cell.rect(METAL1, VDD_TIE_X - 0.105, levels["vdd_y"] - 0.145, STRIPS[0][0] + 0.05, levels["vdd_y"] + 0.145)
+    metal(cell, METAL2, VDD_TIE_X, 5.80, VDD_TIE_X, levels["vdd_y"])
 
 
 def main():
