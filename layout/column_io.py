@@ -83,7 +83,10 @@ def bit_line_block(cell, top):
     tie_y = a_top - 0.08
     cell.rect(PSD, 0.0, a_bottom - 0.18, WIDTH, tie_y - 0.18)
     for x0, x1 in STRIPS:
-        cell.rect(PSD, max(0.0, x0 - 0.30), tie_y - 0.18, min(WIDTH, x1 + 0.30), top - 0.55)
+        # run to the edge where a neighbouring slice's implant would come closer than pSD.b
+        left = 0.0 if x0 - 0.30 < 0.31 else x0 - 0.30
+        right = WIDTH if WIDTH - x1 - 0.30 < 0.31 else x1 + 0.30
+        cell.rect(PSD, left, tie_y - 0.18, right, top - 0.55)
 
     # equalizers: an Activ bar between the two bit line heads, its gate tied up into the pre_n line
     for left, right in ((STRIPS[0][1], STRIPS[1][0]), (STRIPS[2][1], STRIPS[3][0])):
