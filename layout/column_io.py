@@ -178,8 +178,8 @@ def draw():
     cell = Drawing("column_io", 0.0)
     cell.substrate_rail(0.0, 0.0, WIDTH)
     levels = bit_line_block(cell, HEIGHT)
-    places = logic_rows(cell)
-    wire_lower(cell, places, levels)
+    logic_rows(cell)
+    wire_lower(cell, levels)
     return cell
 
 
@@ -190,17 +190,16 @@ def gate(w):
 def logic_rows(cell):
     """Write driver and column gates in two rows around the lower vdd rail, rail assist and inverters above."""
     n_logic, p_logic = 1.83, 4.36
-    places = {}
     for column in (0, 1):
         nand, inv = f"off{column}_n", f"off{column}"
         n_items = [("sd", inv), gate(0.74), ("sd", "vss"), gate(0.74), ("sd", "net1"), gate(0.74), ("sd", nand)]
         p_items = [("sd", inv), gate(1.12), ("sd", "vdd"), gate(1.12), ("sd", nand), gate(1.12), ("sd", "vdd")]
-        places[f"n{column}"] = cell.strip(n_logic, n_items, 1.435 + column * LOGIC_STEP)
-        places[f"p{column}"] = cell.strip(p_logic, p_items, 1.435 + column * LOGIC_STEP)
+        cell.strip(n_logic, n_items, 1.435 + column * LOGIC_STEP)
+        cell.strip(p_logic, p_items, 1.435 + column * LOGIC_STEP)
     wide = gate(1.50)
-    places["wn"] = cell.strip(1.45, [("sd", "dl"), wide, ("join",), wide, ("sd", "vlow"), wide, ("join",), wide,
+    cell.strip(1.45, [("sd", "dl"), wide, ("join",), wide, ("sd", "vlow"), wide, ("join",), wide,
                                      ("sd", "dlb")], WIDTH / 2)
-    places["wp"] = cell.strip(4.55, [("sd", "dl"), wide, ("join",), wide, ("sd", "vdd"), wide, ("join",), wide,
+    cell.strip(4.55, [("sd", "dl"), wide, ("join",), wide, ("sd", "vdd"), wide, ("join",), wide,
                                      ("sd", "dlb")], WIDTH / 2)
 
     # VDD RAIL AND NWELL TIE
@@ -215,18 +214,18 @@ def logic_rows(cell):
     # HEADERS, DATA LINE PRECHARGE AND INVERTERS
     one = gate(1.00)
     p_upper = 7.05
-    places["h0"] = cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "vddc0"), one, ("sd", "vdd")], 1.05)
-    places["h1"] = cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "vddc1"), one, ("sd", "vdd")], 1.05 + ASSIST_STEP)
-    places["pre"] = cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "dlb"), gate(0.50), ("sd", "dl"), one,
+    cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "vddc0"), one, ("sd", "vdd")], 1.05)
+    cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "vddc1"), one, ("sd", "vdd")], 1.05 + ASSIST_STEP)
+    cell.strip(p_upper, [("sd", "vdd"), one, ("sd", "dlb"), gate(0.50), ("sd", "dl"), one,
                                          ("sd", "vdd")], 3.035)
-    places["ip"] = cell.strip(7.11, [("sd", "wd_n"), gate(1.12), ("sd", "vdd"), gate(1.12), ("sd", "wden_n")], 5.02)
+    cell.strip(7.11, [("sd", "wd_n"), gate(1.12), ("sd", "vdd"), gate(1.12), ("sd", "wden_n")], 5.02)
     cell.rect(PSD, 0.0, 6.25, WIDTH, 7.97)
 
     # RAIL ASSIST PULL-DOWNS AND INVERTERS
     half = gate(0.50)
-    places["s0"] = cell.strip(8.60, [("sd", "vddc0"), half, ("join",), half, ("sd", "vss")], 1.50)
-    places["s1"] = cell.strip(8.60, [("sd", "vddc1"), half, ("join",), half, ("sd", "vss")], 1.50 + ASSIST_STEP)
-    places["in"] = cell.strip(8.72, [("sd", "wd_n"), gate(0.74), ("sd", "vss"), gate(0.74), ("sd", "wden_n")], 5.02)
+    cell.strip(8.60, [("sd", "vddc0"), half, ("join",), half, ("sd", "vss")], 1.50)
+    cell.strip(8.60, [("sd", "vddc1"), half, ("join",), half, ("sd", "vss")], 1.50 + ASSIST_STEP)
+    cell.strip(8.72, [("sd", "wd_n"), gate(0.74), ("sd", "vss"), gate(0.74), ("sd", "wden_n")], 5.02)
 
     # UPPER VSS RAIL, high enough for the inverter input contacts under it
     cell.rect(PSD, 0.0, UPPER_RAIL + 0.02, WIDTH, UPPER_RAIL + 0.38)
@@ -235,7 +234,6 @@ def logic_rows(cell):
         x = 0.58 + 0.34 * step
         cell.rect(CONT, x - 0.08, UPPER_RAIL + 0.12, x + 0.08, UPPER_RAIL + 0.28)
     cell.rect(METAL1, 0.0, UPPER_RAIL, WIDTH, UPPER_RAIL + 0.40)
-    return places
 
 
 def metal(cell, layer, x0, y0, x1, y1, width=WIRE2):
@@ -302,7 +300,7 @@ def assist_column(cell, dx):
     strap(cell, 1.95 + dx, 8.60, UPPER_RAIL)
 
 
-def wire_lower(cell, places, levels):
+def wire_lower(cell, levels):
     # CONTROL AND DATA INPUT LINES through the write driver gap
     for name, y in (("wa", ROW1), ("wd", ROW2), ("wden", ROW3)):
         control_line(cell, name, y)
