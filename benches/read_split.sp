@@ -34,12 +34,12 @@ xtim clk rd wr wlen dwl se pre_n wden wa vdd 0 replica_timer
 * MEASURED SLICE, the whole column of 16 rows
 xt0 wl0 wl1 wl2 wl3 bl0_0 blb0_0 bl1_0 blb1_0 vddc0_0 vddc1_0 pre_n sel0 sel1 wden wd wa se q0 vdd vdd vdd 0 tile
 xu0 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 bl0_0 blb0_0 bl1_0 blb1_0 vddc0_0 vddc1_0 vdd 0 upper_rows
-cbl0_0 bl0_0 0 9f  $ estimate: 45 um of bit line
-cblb0_0 blb0_0 0 9f
-cbl1_0 bl1_0 0 9f
-cblb1_0 blb1_0 0 9f
-cvddc0_0 vddc0_0 0 8f  $ estimate: 40 um of rail
-cvddc1_0 vddc1_0 0 8f
+cbl0_0 bl0_0 0 51f  $ 16 rows of drawn bit line, 3.2 fF a row beside the vdd strap
+cblb0_0 blb0_0 0 31f  $ 1.9 fF a row
+cbl1_0 bl1_0 0 51f
+cblb1_0 blb1_0 0 31f
+cvddc0_0 vddc0_0 0 35f  $ 16 rows of drawn rail, 2.2 fF a row
+cvddc1_0 vddc1_0 0 35f
 
 * OTHER SLICES
 * Their tiles load the word lines with the other 14 cells of each row and SE with seven more
@@ -95,22 +95,22 @@ cvddc0_7 vddc0_7 0 8f
 cvddc1_7 vddc1_7 0 8f
 
 * WORD LINE AND SENSE ENABLE WIRES
-cwl0 wl0 0 8f  $ estimate: 40 um of word line
-cwl1 wl1 0 8f
-cwl2 wl2 0 8f
-cwl3 wl3 0 8f
-cwl4 wl4 0 8f
-cwl5 wl5 0 8f
-cwl6 wl6 0 8f
-cwl7 wl7 0 8f
-cwl8 wl8 0 8f
-cwl9 wl9 0 8f
-cwl10 wl10 0 8f
-cwl11 wl11 0 8f
-cwl12 wl12 0 8f
-cwl13 wl13 0 8f
-cwl14 wl14 0 8f
-cwl15 wl15 0 8f
+cwl0 wl0 0 16f  $ 16 drawn cells, 1.0 fF each
+cwl1 wl1 0 16f
+cwl2 wl2 0 16f
+cwl3 wl3 0 16f
+cwl4 wl4 0 16f
+cwl5 wl5 0 16f
+cwl6 wl6 0 16f
+cwl7 wl7 0 16f
+cwl8 wl8 0 16f
+cwl9 wl9 0 16f
+cwl10 wl10 0 16f
+cwl11 wl11 0 16f
+cwl12 wl12 0 16f
+cwl13 wl13 0 16f
+cwl14 wl14 0 16f
+cwl15 wl15 0 16f
 cse se 0 20f  $ estimate: 100 um across eight slices
 
 * Q LOADS

@@ -15,8 +15,9 @@ VSW sw_s 0 pwl(0 0)
 xbsw swn sw_s vdd 0 sg13g2_buf_2
 XS0 bl0 swn lv0 vdd sg13_lv_pmos w=4.00u l=0.13u mm_ok=0  $ settles the lines to 0.1 mV within 0.85 ns through the mux
 XS1 blb0 swn lvb0 vdd sg13_lv_pmos w=4.00u l=0.13u mm_ok=0
-cbl0 bl0 0 14f  $ estimate: 45 um of bit line (9 fF) and the access drains of the 12 rows above the tile
-cblb0 blb0 0 14f
+* The tile's own four rows of bit line come from its extraction; its schematic carries none.
+cbl0 bl0 0 43f  $ the 12 rows above the tile: drawn bit line at 3.2 fF a row and 5 fF of access drains
+cblb0 blb0 0 28f  $ 1.9 fF a row
 VBL1 bl1 0 {vdd}
 VBLB1 blb1 0 {vdd}
 

@@ -218,12 +218,12 @@ XBWD wd 0 vdd 0 sg13g2_buf_1
 
 * COLUMN PERIPHERY, column 0 written with 0, precharge off
 XIO bl blb bl1 blb1 vddc vddc1 dl dlb vdd vdd 0 wden wd wa 0 vdd 0 column_io
-CBL bl 0 9f  $ estimate: 45 um of bit line
-CBLB blb 0 9f
-CBL1 bl1 0 9f
-CBLB1 blb1 0 9f
-CVDDC vddc 0 8f  $ estimate: 40 um of rail
-CVDDC1 vddc1 0 8f
+CBL bl 0 51f  $ 16 rows of drawn bit line, 3.2 fF a row beside the vdd strap
+CBLB blb 0 31f  $ 1.9 fF a row
+CBL1 bl1 0 51f
+CBLB1 blb1 0 31f
+CVDDC vddc 0 35f  $ 16 rows of drawn rail, 2.2 fF a row
+CVDDC1 vddc1 0 35f
 CDL dl 0 5f  $ estimate: data line across the slice
 CDLB dlb 0 5f
 .ic v(bl)={{vdd}} v(blb)={{vdd}} v(bl1)={{vdd}} v(blb1)={{vdd}} v(dl)={{vdd}} v(dlb)={{vdd}}

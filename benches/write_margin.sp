@@ -33,17 +33,17 @@ XLD1 vdd wden vdd vdd sg13_lv_pmos w=7.00u l=0.13u mm_ok=0  $ their PMOS, 7 of 1
 * WORD LINE
 xwl vdd vdd wlen wl vdd 0 wl_driver
 XLW0 0 wl 0 0 sg13_lv_nmos w=9.00u l=0.30u mm_ok=0  $ access gates of the 15 other cells of the row, 30 of 0.30/0.30 um
-cwl wl 0 8f  $ estimate: 40 um of word line
+cwl wl 0 16f  $ 16 drawn cells, 1.0 fF each
 
 * COLUMN PERIPHERY
 * Precharge off and column 0 selected. The bit and data lines start precharged.
 xio bl blb bl1 blb1 vddc vddc1 dl dlb vdd vdd 0 wden wd wa vlow vdd 0 column_io
-cbl bl 0 9f  $ estimate: 45 um of bit line
-cblb blb 0 9f
-cbl1 bl1 0 9f
-cblb1 blb1 0 9f
-cvddc vddc 0 8f  $ estimate: 40 um of rail
-cvddc1 vddc1 0 8f
+cbl bl 0 51f  $ 16 rows of drawn bit line, 3.2 fF a row beside the vdd strap
+cblb blb 0 31f  $ 1.9 fF a row
+cbl1 bl1 0 51f
+cblb1 blb1 0 31f
+cvddc vddc 0 35f  $ 16 rows of drawn rail, 2.2 fF a row
+cvddc1 vddc1 0 35f
 cdl dl 0 5f  $ estimate: data line across the slice
 cdlb dlb 0 5f
 XSA0 0 dl 0 0 sg13_lv_nmos w=4.00u l=0.30u mm_ok=0  $ sense amplifier input gates

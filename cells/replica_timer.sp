@@ -34,13 +34,13 @@ xw1 rd vdd wlen rwl vdd vss wl_driver
 
 * DUMMY WORD LINE LOAD, 32 access gates
 XL0 vss dwl vss vss sg13_lv_nmos w=9.60u l=0.30u mm_ok=0  $ 32 access gates of 0.30/0.30 um in one device
-XL1 vss rwl vss vss sg13_lv_nmos w=4.80u l=0.30u mm_ok=0  $ with the 16 replica access gates, 32 in all
-CW0 dwl vss 8f  $ estimate: 40 um of word line
-CW1 rwl vss 8f  $ estimate: 40 um of word line
+XL1 vss rwl vss vss sg13_lv_nmos w=6.00u l=0.30u mm_ok=0  $ with the 12 replica access gates, 32 in all
+CW0 dwl vss 16f  $ as a real word line: 16 drawn cells, 1.0 fF each
+CW1 rwl vss 16f
 
-* REPLICA COLUMN, all 16 cells read a hard-wired 0
+* REPLICA COLUMN, 12 cells read a hard-wired 0
 * The detector still switches only near 0.35 V and the SE buffer adds about 0.09 ns, so with four cells the
-* real split had passed 600 mV at SE. Sixteen bring SE to about 0.2 ns after the word line at tt.
+* real split had passed 600 mV at SE. Twelve bring the split at SE to about 190 mV at tt with the drawn bit line.
 XA0 ra0 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0  $ copy of N5
 XA1 ra1 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
 XA2 ra2 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
@@ -53,10 +53,10 @@ XA8 ra8 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
 XA9 ra9 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
 XA10 ra10 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
 XA11 ra11 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
-XA12 ra12 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
-XA13 ra13 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
-XA14 ra14 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
-XA15 ra15 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
+XI12 rbl vss vss vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0  $ the idle rows: access drains on RBL as in a real column
+XI13 rbl vss vss vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
+XI14 rbl vss vss vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
+XI15 rbl vss vss vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
 XD0 ra0 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0  $ copy of N1, gate tied high
 XD1 ra1 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
 XD2 ra2 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
@@ -69,11 +69,7 @@ XD8 ra8 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
 XD9 ra9 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
 XD10 ra10 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
 XD11 ra11 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
-XD12 ra12 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
-XD13 ra13 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
-XD14 ra14 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
-XD15 ra15 vdd vss vss sg13_lv_nmos w=0.50u l=0.13u mm_ok=0
-CB0 rbl vss 9f  $ estimate: 45 um of bit line
+CB0 rbl vss 51f  $ as the real bit line: 16 drawn rows, 3.2 fF a row
 
 * REPLICA OF THE SENSED LOAD: mux, data line, write driver drains, SA input
 XP0 rbl pre_n vdd vdd sg13_lv_pmos w=1.00u l=0.13u mm_ok=0  $ as the bit line precharge

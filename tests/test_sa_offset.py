@@ -75,9 +75,14 @@ def header():
 
 
 def bench_body():
+    # The drawn bit lines load bl0 more than blb0, which shifts a stand-in's threshold by its kickback.
+    # Both get bl0's load here, so that the stand-in's threshold stays the known shift.
     lines = DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.lower().startswith(".include")]
     assert any(line.startswith(".control") for line in body), "no control block in the bench"
+    (bl_load,) = [line.split()[3] for line in body if line.startswith("cbl0 ")]
+    (index,) = [index for index, line in enumerate(body) if line.startswith("cblb0 ")]
+    body[index] = f"cblb0 blb0 0 {bl_load}"
     return body
 
 

@@ -99,8 +99,17 @@ ff_hot and 12.25 at fs_hot, against 10 mV, with a mean near 11 mV at every corne
     fs_hot, the worst corner. The row is met at every corner. With mismatch on one pair alone at ff_hot the shares
     were 4.33 mV (input pair), 2.88 (latch NMOS), 4.84 (latch stage PMOS inputs) and 2.55 (latch PMOS), so the
     latch stage's PMOS inputs are the next to grow.
-- The mean of the worst-state threshold is 5.60 mV at ff_hot and 6.12 at fs_hot against the plan's 5 mV, and that
-  row stands in signoff/pending.
+- The mean of the worst-state threshold was then 5.60 mV at ff_hot and 6.12 at fs_hot against the plan's 5 mV.
+  With mismatch on one pair alone at fs_hot the shares were 4.15 mV (input pair), 2.73 (latch NMOS), 6.36 (latch
+  stage PMOS inputs), 2.95 (latch PMOS) and 1.13 (the rest). A 10 mV offset put on one device in a nominal run
+  showed why: the latch stage's PMOS inputs reached the input only with a gain of 0.46 at fs_hot, since the
+  4.00/0.30 um devices turned on after the input pair had left saturation.
+- Attempts on that row, 30 samples each: an input pair of 12.00/0.40 or 6.00/0.80 um left the latch short of a
+  full swing at fs_hot; a tail of 1.00/0.50 um lowered every latch gain; latch-stage PMOS inputs of 8.00 um wide
+  at 0.30, 0.20 and 0.15 um raised their gain only to about 0.7. Width, not length, raised it.
+- Fix: the latch stage's PMOS inputs are 12.00/0.15 um (gain 0.89 at fs_hot). The threshold in use is now 3.83 mV
+  at tt, 4.32 at ff_hot and 3.85 at fs_hot, and the sigma 4.60, 5.26 and 4.90 mV (runs W2 and W3 of the README).
+  The gate on fn and fp grew by half, and SE to Q at tt fell by 0.04 ns.
 
 ## Power is twice its limit
 
@@ -195,3 +204,35 @@ row and the cell's top vss rail, which reached their nets only through the well 
 
 With sixteen replica cells the device that stood for the idle access drains was first left at w=0, and ngspice
 crashed during gmin stepping (read_split, tt). The device is removed now, not set to zero.
+
+## The wire estimates were a quarter of the drawn lengths
+
+Every bench carried wire loads from the plan's first estimate: 45 um of bit line (9 fF), 40 um of word line and of
+column rail (8 fF each). The drawn cell is 3.90 by 11.35 um, so a column of 16 rows is 175 um long and a word line
+of 16 cells 62 um. `signoff extract` of the drawn four by two array (layout/tile.py, against a schematic of eight
+cells, run X1 of the README) gave 3.2 fF a row on bl, 1.9 fF on blb, 2.2 fF on the column rail and 1.0 fF a cell on
+the word line.
+
+- Cause: the estimates were written before the cell was drawn, for a cell about a quarter as tall.
+- Fix: the macro, the replica timer and the benches now carry those figures for 16 rows (51 fF on bl, 31 fF on blb,
+  35 fF on the rail, 16 fF on each word line); sa_offset carries the 12 rows above the tile, since its tile is to be
+  the extracted one. bl carries more than blb because the cell's Metal2 vdd strap runs 0.25 um beside it. That
+  imbalance stays, and the split is taken as the smaller of the two directions.
+- With the replica unchanged the split at SE fell to 146 mV at tt, under the plan's 150 to 250 mV window. Twelve
+  replica cells in place of sixteen, with the other four rows' access drains left on RBL, bring it to 167 mV at tt
+  and 150 to 169 mV over the five corners (run W1). Power rose from 0.439 to 0.531 mW at tt (run W4), mostly in
+  the io block (1.79 pJ a cycle against 1.22), and an array run now takes about 35 minutes at tt against 30.
+
+## The sense amplifier's layout was not finished
+
+The column periphery (layout/column_io.py, 7.80 by 15.20 um) is drawn, with zero DRC errors and an LVS match in a
+scratch configuration outside CI. The sense amplifier's layout was begun with every device placed and both pairs
+interdigitated with dummies, but its latch stage was not wired in the time (LVS found 56 nets against the
+schematic's 21), so it is not committed, and the tile stays undrawn in signoff/tile.toml.
+
+- Cause: 7.80 um of width for about 60 um of gate width in the column periphery took most of the time in its
+  floorplan (buses on two layers, device strips under the bit lines). Along the way the column's two NWells were
+  joined only through a label, which LVS reads as an open port, and are now tied by a Metal2 strap. In the sense
+  amplifier, one A B B A diffusion per pair would give fn 1.7 times fp's drain area, so each pair is two mirrored
+  diffusions.
+- Next: wire the sense amplifier's latch stage, then draw the tile from the three blocks.
