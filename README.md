@@ -48,14 +48,15 @@ the write data.
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads. The Quatro-10T cell and a four by two array of it
-are drawn, but the tile's periphery is not, so no extracted netlist runs yet and the rows that the specification
-holds on the extracted tile are met on the schematic only. Each figure names the run that made it (listed below).
+Every figure is from the schematic, with wire loads taken from the extraction of the drawn cell (run X1). The
+Quatro-10T cell, a four by two array of it and the column periphery are drawn, but the sense amplifier is not, so
+no extracted tile runs yet and the rows that the specification holds on the extracted tile are met on the
+schematic only. Each figure names the run that made it (listed below).
 CPU is one run of the bench (one sample) at one corner on this machine, with the other cores busy.
 
 | Row | Limit | Worst | Where | Run | CPU of one run | Status |
 |---|---|---|---|---|---|---|
-| rw_typical, rw_corners | 0 bit errors | 0 | every corner, 2 samples each | CI | 30 min (tt, D8) | met on the schematic |
+| rw_typical, rw_corners | 0 bit errors | 0 | every corner, 2 samples each | CI | 35 min (tt, W7) | met on the schematic |
 | clk_to_q | at most 5 ns | 1.94 ns | ss_cold sample 1 | CI | shared with rw_corners | met on the schematic |
 | wl_unselected_peak | at most 108 mV | 25.9 mV | ff_hot sample 2 | CI | shared with rw_corners | met |
 | rw_missing_q_edges | 0 | 0 | every corner, 2 samples each | CI | shared with rw_corners | met |
@@ -85,41 +86,46 @@ Per corner, from the runs made while designing (no mismatch where the row takes 
 
 | Figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| read_snm, worst of 30 (mV) | 180.5 | 189.3 | 146.3 | 175.6 | 142.4 |
-| write_margin, worst of 30 (mV) | 384 | 240 | 520 | 248 | 376 |
-| sa_offset sigma (mV) | 6.17 | 5.31 | 6.90 | 4.78 | 7.70 |
-| sa threshold in use, mean of the worst state (mV) | 4.87 | 4.07 | 5.60 | 3.73 | 6.12 |
-| split at SE (mV) | 228 | 216 | 230 | 203 | 218 |
-| word line to SE (ns) | 0.19 | 0.30 | 0.14 | 0.23 | 0.25 |
-| qcrit_ratio | 1.98 | 1.69 | 2.16 | 1.99 | 1.71 |
-| qcrit_collapsed_ratio | 1.92 | 1.63 | 2.09 | 1.92 | 1.66 |
-| rail floor in a write (mV) | 472 | 553 | 374 | 537 | 398 |
+| read_snm, worst of 30 (mV), D1 | 180.5 | 189.3 | 146.3 | 175.6 | 142.4 |
+| write_margin, worst of 30 (mV), W6 and D2 | 384 (D2) | 232 | 520 (D2) | 240 | 376 (D2) |
+| sa_offset sigma (mV), W2 | 4.60 | 4.07 | 5.26 | 4.14 | 4.90 |
+| sa threshold in use, mean of the worst state (mV), W2 | 3.83 | 3.23 | 4.32 | 3.45 | 3.85 |
+| split at SE (mV), W1 | 167 | 161 | 169 | 150 | 160 |
+| word line to SE (ns), W1 | 0.27 | 0.42 | 0.20 | 0.33 | 0.35 |
+| CLK to Q (ns), W7 | 1.34 | 2.05 | 1.01 | 1.63 | 1.77 |
+| qcrit_ratio, W5 | 1.98 | 1.69 | 2.16 | 1.99 | 1.71 |
+| qcrit_collapsed_ratio, W5 | 1.92 | 1.64 | 2.09 | 1.92 | 1.66 |
+| rail floor in a write (mV), W5 | 510 | 592 | 417 | 569 | 443 |
 
 Runs:
 
 - CI: the fresh-clone run of `.ci/run` (`make test`) on this landing's design, 2026-12-23, 8 cores.
-- D1: `signoff sim signoff/reiquad.toml snm --corner C --samples 30` at each corner.
-- D2: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at each corner. sf_cold was run on
-  the bench as committed; the other corners were run before the word-line load of the bench followed the
-  0.30/0.30 um access devices, and fs_hot with an 8 ns stop time.
-- D3: `signoff sim signoff/reiquad.toml sa_offset --corner C --samples 30` at each corner. The tile row's bench is
-  the same deck under signoff/tile.toml, which runs it at tt only and draws other samples (7.10 mV there against
-  6.17 mV under signoff/reiquad.toml at tt, D3).
-- D4: `signoff sim signoff/reiquad.toml read_split --corner C` at each corner.
-- D5: `signoff sim signoff/reiquad.toml seu --corner C` at each corner.
-- D6: `signoff sim signoff/reiquad.toml power --corner tt`: 4.39 pJ a cycle, of which io 1.22 pJ, timer 0.95,
-  sense amplifiers 0.83, latches 0.62, cells 0.60 and decoder 0.16.
-- D8: `signoff sim signoff/reiquad.toml array_rw --corner C --samples 0` at each corner, on the design as
-  committed. CLK to Q was 1.27 ns at tt, 1.90 at ss_cold, 0.97 at ff_hot, 1.54 at sf_cold and 1.66 at fs_hot. The
-  rows themselves take two mismatch samples at each of the five corners in CI.
+- D1: `signoff sim signoff/reiquad.toml snm --corner C --samples 30` at each corner. The bench holds no wire load.
+- D2: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at tt, ff_hot and fs_hot, with the
+  first wire estimates (a quarter of the drawn ones) and before the bench's word-line load followed the 0.30/0.30 um
+  access devices; fs_hot with an 8 ns stop time.
+- X1: `signoff extract` of the drawn four by two array (`python3 layout/tile.py`) against a schematic of its eight
+  cells, in a configuration outside the project: 3.2 fF a row on bl, 1.9 fF on blb, 2.2 fF on the column rail and
+  1.0 fF a cell on the word line. Every wire load of the macro, the replica and the benches comes from it.
+- W1: `signoff sim signoff/reiquad.toml read_split --corner C` at each corner, 0 read errors at each.
+- W2: `signoff sim signoff/reiquad.toml sa_offset --corner C --samples 30` at each corner. The tile row's bench is
+  the same deck under signoff/tile.toml, which runs it at tt only and draws other samples.
+- W4: `signoff sim signoff/reiquad.toml power --corner tt`: 5.31 pJ a cycle, of which io 1.79 pJ, sense amplifiers
+  1.18, timer 1.00, latches 0.62, cells 0.56 and decoder 0.17.
+- W5: `signoff sim signoff/reiquad.toml seu --corner C` at each corner, no flips at any.
+- W6: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at ss_cold and sf_cold.
+- W7: `signoff sim signoff/reiquad.toml array_rw --corner C --samples 0` at each corner: 0 bit errors and 0
+  missing Q edges at each, split at SE 153 to 170 mV, unselected word line peak at most 16.5 mV. The rows
+  themselves take two mismatch samples at each of the five corners in CI.
 
-The data lines sit up to 51 mV above VDD when the word line rises (dl_deficit_mv of -51 at ff_hot, D8), from the
-precharge's coupling; no row holds that figure.
+The data lines sat up to 51 mV above VDD when the word line rose (dl_deficit_mv of -51 at ff_hot, in an array run
+with the first wire estimates), from the precharge's coupling; no row holds that figure.
 
 ### Crossings
 
 Each block's shortest bench was run once at ff, 1.08 V and 85 C (`--corner ff_hot --at vdd=1.08`), where the first
-cut gave its lowest read SNM. ss at 1.08 V and -40 C is the ss_cold corner itself. The schematics hold no kit
+cut gave its lowest read SNM. These runs were made with the first wire estimates and the narrower latch inputs of
+the sense amplifier, and have not been repeated on the present design. ss at 1.08 V and -40 C is the ss_cold corner itself. The schematics hold no kit
 resistor or capacitor, so the res and cap corners move nothing until the tile is extracted, and that crossing
 waits for it.
 
@@ -151,7 +157,8 @@ signoff/pending.
 
 Both build the control netlist (Yosys onto the kit's cells), the tile's one-file schematic and the array decks
 first. PDK_ROOT must point at the folder that holds ihp-sg13g2. `python3 sizing/sweep.py` writes the gm/ID and
-delay tables that the size comments cite, and `python3 layout/tile.py` draws the cell and its four by two array
+delay tables that the size comments cite, `python3 layout/column_io.py` draws the column periphery, and
+`python3 layout/tile.py` draws the cell and its four by two array
 into build/layout/.
 
 ## Layout of the repository
@@ -162,7 +169,7 @@ into build/layout/.
 | rtl, synth | the control logic and its mapping onto the kit's standard cells |
 | benches | ngspice decks and the scripts that generate or judge them |
 | sizing | gm/ID and delay sweeps and their tables |
-| layout | the gdstk script of the drawn cell and its array, and the picture of it in doc/ |
+| layout | the gdstk scripts of the drawn cell, its array and the column periphery, and the picture script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the project's own measurement and generation code |
 | doc | design review, design failures, layout picture |
