@@ -57,26 +57,26 @@ CPU is one run of the bench (one sample) at one corner on this machine, with the
 | Row | Limit | Worst | Where | Run | CPU of one run | Status |
 |---|---|---|---|---|---|---|
 | rw_typical, rw_corners | 0 bit errors | 0 | every corner, 2 samples each | CI | 35 min (tt, W7) | met on the schematic |
-| clk_to_q | at most 5 ns | 1.94 ns | ss_cold sample 1 | CI | shared with rw_corners | met on the schematic |
-| wl_unselected_peak | at most 108 mV | 25.9 mV | ff_hot sample 2 | CI | shared with rw_corners | met |
+| clk_to_q | at most 5 ns | 2.08 ns | ss_cold sample 1 | CI | shared with rw_corners | met on the schematic |
+| wl_unselected_peak | at most 108 mV | 16.9 mV | ff_hot sample 2 | CI | shared with rw_corners | met |
 | rw_missing_q_edges | 0 | 0 | every corner, 2 samples each | CI | shared with rw_corners | met |
 | rw_distinct, distinct_missing_q_edges | 0 | 0 | tt | CI | about 20 min | met |
 | read_snm | at least 100 mV | 142.4 mV | fs_hot sample 6 | CI | 2.5 s (tt) | met |
-| write_margin | at least 200 mV | 240 mV | ss_cold sample 2 | CI | 15 s (tt) | met |
-| sa_offset_sigma | at most 10 mV | 7.72 mV | fs_hot, 30 samples | CI | 20 s (tt) | met on the schematic |
-| sa_threshold_in_use | mean at most 5 mV | 6.13 mV | fs_hot, 30 samples | CI | shared with sa_offset_sigma | open |
-| bitline_split | at least 20 mV | 203 mV | sf_cold | CI | 93 s (tt) | met on the schematic |
-| sense margin (goal) | at least 20 mV | 157 mV | 203 - 6 x 7.72 | CI | | met on the schematic |
+| write_margin | at least 200 mV | 232 mV | ss_cold sample 2 | CI | 15 s (tt) | met |
+| sa_offset_sigma | at most 10 mV | 5.26 mV | ff_hot, 30 samples | CI | 20 s (tt) | met on the schematic |
+| sa_threshold_in_use | mean at most 5 mV | 4.32 mV | ff_hot, 30 samples | CI | shared with sa_offset_sigma | met |
+| bitline_split | at least 20 mV | 150 mV | sf_cold | CI | 93 s (tt) | met on the schematic |
+| sense margin (goal) | at least 20 mV | 118 mV | 150 - 6 x 5.26 | CI | | met on the schematic |
 | split_read_errors | 0 | 0 | every corner | CI | shared with bitline_split | met |
 | qcrit_ratio | at least 1.5 | 1.69 | ss_cold | CI | 35 s (tt, about 80 runs) | met |
 | strike_10x | 0 flips | 0 | every corner | CI | shared with qcrit_ratio | met |
-| qcrit_collapsed | at least 1.5 | 1.63 | ss_cold, rail floor 553 mV | CI | shared with qcrit_ratio | met |
+| qcrit_collapsed | at least 1.5 | 1.64 | ss_cold, rail floor 592 mV | CI | shared with qcrit_ratio | met |
 | strike_collapsed | 0 flips | 0 | every corner | CI | shared with qcrit_ratio | met |
-| power | at most 0.2 mW | 0.439 mW | tt | CI | 4.3 min | open |
+| power | at most 0.2 mW | 0.531 mW | tt | CI | 4.6 min | open |
 | power_read_errors | 0 | 0 | tt | CI | shared with power | met |
-| retention_leakage (stretch) | at most 3 nA a bit | 80.8 nA | ff_hot | CI | 30 s | unmet, stretch |
+| retention_leakage (stretch) | at most 3 nA a bit | 81.9 nA | ff_hot | CI | 30 s | unmet, stretch |
 | leakage_flipped_cells | 0 | 0 | ff_hot | CI | shared with retention_leakage | met |
-| tile_sa_offset_sigma | at most 10 mV | 7.10 mV | tt, 30 samples, schematic tile | CI | 20 s | met on the schematic; no layout yet |
+| tile_sa_offset_sigma | at most 10 mV | 4.27 mV | tt, 30 samples, schematic tile | CI | 20 s | met on the schematic; no layout yet |
 | model_split | at most 10% | | | | | not built |
 | model_read_fail (stretch) | below 1e-9 | | | | | not built |
 | logic_bench, logic_reset | 0 | | | | | not built |
@@ -140,9 +140,10 @@ waits for it.
 ### CI
 
 `make test` in a fresh clone runs the tests and `signoff run` on signoff/reiquad.toml and signoff/tile.toml. On
-2026-12-23 it took 3639 s (61 minutes) on 8 cores, with 153 tests passed and both configurations OPEN, every
-failing item on the pending list. The ten array runs shared the cores with the short benches and took about 56
-minutes of wall time each. The eleven whole-macro runs alone are about 320 CPU minutes, so on 2 cores CI would
+2026-12-23 it took 4950 s (83 minutes) on 8 cores, with 157 tests passed and both configurations OPEN, every
+failing item on the pending list. That is over the plan's 80 minutes and under CI's 120. The ten array runs shared
+the cores with the short benches and with each other and took about 80 minutes of wall time each, about 40 CPU
+minutes with mismatch. The eleven whole-macro runs alone are about 440 CPU minutes, so on 2 cores CI would
 exceed its 120 minutes; that stays a known limit.
 
 ## Use

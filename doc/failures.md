@@ -221,7 +221,8 @@ the word line.
 - With the replica unchanged the split at SE fell to 146 mV at tt, under the plan's 150 to 250 mV window. Twelve
   replica cells in place of sixteen, with the other four rows' access drains left on RBL, bring it to 167 mV at tt
   and 150 to 169 mV over the five corners (run W1). Power rose from 0.439 to 0.531 mW at tt (run W4), mostly in
-  the io block (1.79 pJ a cycle against 1.22), and an array run now takes about 35 minutes at tt against 30.
+  the io block (1.79 pJ a cycle against 1.22), and an array run now takes about 35 minutes at tt against 30. CI on a fresh clone took 83 minutes on 8 cores
+  against the plan's 80 (61 before), and array_cpu stays in signoff/pending.
 
 ## The sense amplifier's layout was not finished
 
