@@ -40,7 +40,7 @@ CW1 rwl vss 16f
 
 * REPLICA COLUMN, 12 cells read a hard-wired 0
 * The detector still switches only near 0.35 V and the SE buffer adds about 0.09 ns, so with four cells the
-* real split had passed 600 mV at SE. Twelve bring the split at SE to about 190 mV at tt with the drawn bit line.
+* real split had passed 600 mV at SE. Twelve bring the split at SE to 167 mV at tt with the drawn bit line.
 XA0 ra0 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0  $ copy of N5
 XA1 ra1 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
 XA2 ra2 rwl rbl vss sg13_lv_nmos w=0.30u l=0.30u mm_ok=0
