@@ -175,7 +175,8 @@ Review of the first cut
      - Word lines stay up far longer than sensing and writing need (split 544 mV at tt).
      - medium
      - Twelve replica cells read, the detector on the replica bit line, and the read word line off from the
-       detector. With the drawn cell's wire loads the split at SE is 150 to 169 mV over the corners. The write
+       detector. With the drawn cell's wire loads the split at SE is 150 to 169 mV over the corners (read_split,
+       CI run). The write
        word line is unchanged.
      - read_split at every corner (split and word line to SE); array_rw at every corner.
    * - FC6
@@ -230,12 +231,12 @@ Review of the revised plan
      - high
      - Each pair's share measured alone, then the latch stage's PMOS inputs widened to 12.00/0.15 um, which
        raised their gain to the input. Sigma 4.07 to 5.26 mV and threshold in use 3.23 to 4.32 mV over the
-       corners.
+       corners (sa_offset, CI run).
      - sa_offset at ff_hot with 30 samples, then at every corner.
    * - AR3
      - The energy budget left out the timer and understated the rail.
      - high
-     - The rail now carries only C and D, and SE fires at about 167 mV of split at tt. Power is 0.531 mW at tt
+     - The rail now carries only C and D, and SE fires at about 167 mV of split at tt. Power is 0.531 mW at tt (CI run)
        with the drawn cell's wire loads (0.439 mW with the first estimates).
      - power bench at tt, split by block. The row is unmet and listed, with its attempts in the design failures
        note.

@@ -1,11 +1,6 @@
 """Layout of the column periphery under two quatro10t columns: precharge, mux, write driver and rail assist."""
-import argparse
-import pathlib
-
-import gdstk
-
 from draw import (ACTIV, CONT, CONTACT, GATPOLY, HEAD, METAL1, METAL1_TEXT, METAL2, METAL2_TEXT, METAL3, NWELL,
-                  PSD, VIA, VIA2, VIA_PAD, WIRE1, WIRE2, Drawing)
+                  PSD, VIA, VIA2, VIA_PAD, WIRE1, WIRE2, Drawing, output_folder, write_gds)
 
 WIDTH = 7.80
 HEIGHT = 15.20
@@ -427,15 +422,8 @@ def wire_lower(cell, levels):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/layout", help="output folder")
-    options = parser.parse_args()
-    folder = pathlib.Path(options.out)
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = draw()
-    library = gdstk.Library("reiquad", unit=1e-6, precision=1e-9)
-    library.add(cell.cell)
-    library.write_gds(folder / "column_io.gds")
+    folder = output_folder()
+    write_gds(folder / "column_io.gds", draw().cell)
     print(f"column_io_um = {WIDTH:.2f} x {HEIGHT:.2f}")
 
 

@@ -1,5 +1,7 @@
 """Layers, rules and the drawing primitives that every block's layout shares."""
+import argparse
 import math
+import pathlib
 
 import gdstk
 
@@ -129,3 +131,18 @@ class Drawing:
             self.rect(CONT, x - CONTACT / 2, bottom + 0.12, x + CONTACT / 2, bottom + 0.28)
         self.rect(METAL1, left, bottom, right, bottom + 0.40)
         self.label(METAL1_TEXT, net, (left + right) / 2, bottom + 0.20)
+
+
+def output_folder():
+    """The folder named by --out, made if missing."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/layout", help="output folder")
+    folder = pathlib.Path(parser.parse_args().out)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def write_gds(path, *cells):
+    library = gdstk.Library("reiquad", unit=1e-6, precision=1e-9)
+    library.add(*cells)
+    library.write_gds(path)

@@ -1,25 +1,16 @@
 """The tile: four rows by two columns of quatro10t over the slice's column periphery and sense amplifier."""
-import argparse
-import pathlib
-
 import gdstk
 
+from draw import output_folder, write_gds
 from quatro10t import HEIGHT, ROW_PITCH, WIDTH, draw, spacing
 
 ROWS, COLUMNS = 4, 2
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", default="build/layout", help="output folder")
-    options = parser.parse_args()
-    folder = pathlib.Path(options.out)
-    folder.mkdir(parents=True, exist_ok=True)
-
+    folder = output_folder()
     cell = draw()
-    library = gdstk.Library("reiquad", unit=1e-6, precision=1e-9)
-    library.add(cell.cell)
-    library.write_gds(folder / "quatro10t.gds")
+    write_gds(folder / "quatro10t.gds", cell.cell)
 
     array = gdstk.Cell("quatro10t_4x2")
     for row in range(ROWS):
@@ -33,9 +24,7 @@ def main():
             for name, text in labels.items():
                 layer, x, y = cell.ports[name][0]
                 array.add(gdstk.Label(text, (origin[0] + x, origin[1] + y), layer=layer[0], texttype=layer[1]))
-    library = gdstk.Library("reiquad", unit=1e-6, precision=1e-9)
-    library.add(cell.cell, array)
-    library.write_gds(folder / "quatro10t_4x2.gds")
+    write_gds(folder / "quatro10t_4x2.gds", cell.cell, array)
 
     print(f"cell_um = {WIDTH:.2f} x {HEIGHT:.2f}")
     print(f"array_um = {COLUMNS * WIDTH:.2f} x {(ROWS - 1) * ROW_PITCH + HEIGHT:.2f}")
