@@ -90,7 +90,7 @@ def bit_line_block(cell, top):
         cell.rect(GATPOLY, middle - 0.065, bar[0] - 0.18, middle + 0.065, pre[0])
 
     # NWELL TIES AND VDD RAIL
-    rail = (top - 0.50, top - 0.20)
+    rail = (top - 0.50, top - 0.22)  # 0.22 below the array's vss rail, both wide and long (M1.e)
     cell.rect(METAL1, 0.0, rail[0], WIDTH, rail[1])
     cell.label(METAL1_TEXT, "vdd", WIDTH / 2, (rail[0] + rail[1]) / 2)
     for left, right in ((STRIPS[0][1], STRIPS[1][0]), (STRIPS[2][1], STRIPS[3][0])):
