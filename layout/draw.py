@@ -18,6 +18,8 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 
 # RULES (um)
 CONTACT = 0.16
