@@ -9,6 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import quatro10t  # noqa: E402
+import tile  # noqa: E402
 
 PORTS = {"bl", "blb", "wl", "vddc", "vdd", "vss"}
 
@@ -146,3 +147,12 @@ def test_array_is_as_printed(drawn):
     texts = {shape.text.string for index in array.layer_indexes() for shape in top.shapes(index).each()
              if shape.is_text()}
     assert texts == {"wl0", "wl1", "wl2", "wl3", "bl0", "blb0", "vddc0", "bl1", "blb1", "vddc1", "vdd", "vss"}
+
+
+def test_partial_tile_shows_only_its_own_ports():
+    # every label of the hierarchy, so a subcell's own net name would show here too
+    top = tile.assemble(None, 0.0, "tile_upper")
+    texts = [label.text for label in top.get_labels()]
+    assert sorted(texts) == sorted({"wl0", "wl1", "wl2", "wl3", "bl0", "blb0", "bl1", "blb1", "vddc0", "vddc1",
+                                    "pre_n", "sel0", "sel1", "wden", "wd", "wa", "dl", "dlb", "vdd_cell", "vdd_io",
+                                    "vss"})
