@@ -1,10 +1,8 @@
 """The tile: four rows by two columns of quatro10t over the slice's column periphery and sense amplifier."""
-import importlib
-import pathlib
-
 import gdstk
 
 import column_io
+import sense_amp
 from draw import METAL1, METAL3, METAL4, VIA, VIA2, VIA3, Drawing, output_folder, write_gds
 from quatro10t import HEIGHT, ROW_PITCH, WIDTH, draw, spacing
 
@@ -100,10 +98,9 @@ def main():
     print(f"spacing_ad_um = {spacing(cell.drains, 'a', 'd'):.3f}")
     print(f"spacing_bc_um = {spacing(cell.drains, 'b', 'c'):.3f}")
 
-    if pathlib.Path(__file__).with_name("sense_amp.py").exists():
-        sense_amp = importlib.import_module("sense_amp")
-        tile = assemble(sense_amp.draw().cell, sense_amp.HEIGHT)
-        write_gds(folder / "tile.gds", tile, *tile.dependencies(True))
+    tile = assemble(sense_amp.draw().cell, sense_amp.HEIGHT)
+    write_gds(folder / "tile.gds", tile, *tile.dependencies(True))
+    print(f"tile_um = {COLUMNS * WIDTH:.2f} x {sense_amp.HEIGHT + column_io.HEIGHT + (ROWS - 1) * ROW_PITCH + HEIGHT:.2f}")
 
 
 if __name__ == "__main__":

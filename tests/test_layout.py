@@ -149,6 +149,15 @@ def test_array_is_as_printed(drawn):
     assert texts == {"wl0", "wl1", "wl2", "wl3", "bl0", "blb0", "vddc0", "bl1", "blb1", "vddc1", "vdd", "vss"}
 
 
+def test_tile_shows_exactly_its_schematic_ports():
+    sys.path.insert(0, str(ROOT / "layout"))
+    import sense_amp
+    top = tile.assemble(sense_amp.draw().cell, sense_amp.HEIGHT)
+    texts = [label.text for label in top.get_labels()]
+    schematic = (ROOT / "cells" / "tile.sp").read_text()
+    assert sorted(texts) == sorted(re.search(r"^\.subckt tile (.+)$", schematic, re.M).group(1).split())
+
+
 def test_partial_tile_shows_only_its_own_ports():
     # every label of the hierarchy, so a subcell's own net name would show here too
     top = tile.assemble(None, 0.0, "tile_upper")
