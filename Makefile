@@ -27,9 +27,21 @@ build/tile/tile.sp: $(TILE_CELLS)
 	mkdir -p build/tile
 	cat $(TILE_CELLS) > $@
 
+# LAYOUT
+# The tile's GDS is built ahead of every configuration, since the array runs simulate its extraction.
+LAYOUT = layout/draw.py layout/quatro10t.py layout/column_io.py layout/sense_amp.py layout/tile.py
+
+layout: build/layout/tile.gds
+
+build/layout/tile.gds: $(LAYOUT)
+	python3 layout/tile.py
+
+doc/layout.png: build/layout/tile.gds layout/picture.py
+	python3 layout/picture.py $< $@
+
 # ARRAY DECKS
-.PHONY: all decks sim test tile
-all: ctrl tile decks
+.PHONY: all decks layout sim test tile
+all: ctrl tile layout decks
 
 decks: benches/array_rw.sp benches/array_distinct.sp
 
@@ -42,7 +54,7 @@ benches/array_rw.sp benches/array_distinct.sp &: benches/make_array_decks.py ben
 SIM_OUT = build/sim
 SIM_FIGURES = bit_errors missing_q_edges clk_to_q_ns split_min_mv wl_unselected_peak_mv
 
-sim: ctrl decks
+sim: ctrl layout decks
 	signoff sim signoff/reiquad.toml array_rw --corner tt --samples 0 -j 1 --out $(SIM_OUT)
 	@echo "array_rw at tt, from $(SIM_OUT)/spec/array_rw/tt/post.log:"
 	@for name in $(SIM_FIGURES); do \
@@ -53,7 +65,7 @@ sim: ctrl decks
 # signoff starts runs in the order of the rows, so the ten array runs come first and rw_distinct last.
 # Two and a half simulations a core let the short benches run beside the array runs, so that
 # rw_distinct starts long before they end instead of running alone at the end.
-test: ctrl tile decks
+test: ctrl tile layout decks
 	python3 -m pytest -q tests
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
