@@ -18,14 +18,15 @@ build/ctrl/reiquad_ctrl.sp: build/ctrl/reiquad_ctrl.json synth/netlist_to_spice.
 	python3 synth/netlist_to_spice.py $< $(STDCELL_SPICE) $@
 
 # TILE SCHEMATIC
-# signoff reads the tile as one file that holds its cells' subcircuits too.
+# signoff reads the tile as one file that holds its cells' subcircuits too. The drawn tile carries its own
+# wiring, so this copy leaves out the data line estimates that the macro's schematic runs keep.
 TILE_CELLS = cells/quatro10t.sp cells/column_io.sp cells/sense_amp.sp cells/tile.sp
 
 tile: build/tile/tile.sp
 
 build/tile/tile.sp: $(TILE_CELLS)
 	mkdir -p build/tile
-	cat $(TILE_CELLS) > $@
+	cat $(TILE_CELLS) | grep -v -e '^cdl ' -e '^cdlb ' > $@
 
 # LAYOUT
 # The tile's GDS is built ahead of every configuration, since the array runs simulate its extraction.
