@@ -91,8 +91,10 @@ First review
      - The drawn tile's DRC and LVS were not in CI.
      - low
      - signoff/tile.toml, of kind analog, runs in CI with the tile's own row.
-     - The tile is not drawn yet: its drawn checks and its row stand in the pending list, and its row runs on the
-       schematic tile meanwhile.
+     - ``signoff run signoff/tile.toml`` in CI: DRC, LVS and extraction of the drawn tile (layout/tile.py), its
+       row tile_sa_offset_sigma on the extracted tile, and the planted layout fault
+       tests/faults/reset_drains_open.patch, which LVS must catch. The macro's benches still simulate the
+       schematic tile (tile_in_array in the pending list).
 
 Second review
 -------------

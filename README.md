@@ -16,6 +16,13 @@ inputs of a second, latching stage. Inverters keep the SR latch that holds Q off
 write driver shows DL and DLB the same off device, so the threshold in use does not move with the last decision or
 the write data.
 
+The tile is drawn (layout/tile.py, picture in doc/layout.png): one slice's bottom four rows over its column
+periphery and sense amplifier, 7.80 by 86.05 um. Both pairs of the sense amplifier are interdigitated A B A B and
+wired as mirror images, because 1 fF more on one of its internal nodes shifts the threshold by about 5 mV.
+signoff/tile.toml checks the tile's DRC, LVS and extraction and holds its offset row on the extraction. The macro's
+benches still simulate the schematic tile with wire estimates: with the extracted tile the array runs took longer
+than CI allows (see signoff/pending).
+
 ## Block diagram
 
 ```
@@ -48,10 +55,11 @@ the write data.
 
 ## Results
 
-Every figure is from the schematic, with wire loads taken from the extraction of the drawn cell (run X1). The
-Quatro-10T cell, a four by two array of it and the column periphery are drawn, but the sense amplifier is not, so
-no extracted tile runs yet and the rows that the specification holds on the extracted tile are met on the
-schematic only. Each figure names the run that made it (listed below).
+Every figure of the macro is from the schematic, with wire loads taken from the extraction of the drawn cell (run
+X1). The tile is drawn and extracted, but only its own row (tile_sa_offset_sigma) is judged on the extraction in
+CI, so the rows that the specification holds on the extracted tile in the array are met on the schematic only.
+Runs E1 to E6 put the extracted tile into the macro's benches at one corner each. Each figure names the run that
+made it (listed below).
 CPU is one run of the bench (one sample) at one corner on this machine, with the other cores busy.
 
 | Row | Limit | Worst | Where | Run | CPU of one run | Status |
@@ -76,7 +84,7 @@ CPU is one run of the bench (one sample) at one corner on this machine, with the
 | power_read_errors | 0 | 0 | tt | CI | shared with power | met |
 | retention_leakage (stretch) | at most 3 nA a bit | 81.9 nA | ff_hot | CI | 30 s | unmet, stretch |
 | leakage_flipped_cells | 0 | 0 | ff_hot | CI | shared with retention_leakage | met |
-| tile_sa_offset_sigma | at most 10 mV | 4.27 mV | tt, 30 samples, schematic tile | CI | 20 s | met on the schematic; no layout yet |
+| tile_sa_offset_sigma | at most 10 mV | 4.66 mV | tt, 30 samples, extracted tile | CI | 29 s (tt, no mismatch) | met on the extracted tile; 4.86 mV at ff_hot (E5) |
 | model_split | at most 10% | | | | | not built |
 | model_read_fail (stretch) | below 1e-9 | | | | | not built |
 | logic_bench, logic_reset | 0 | | | | | not built |
@@ -114,6 +122,15 @@ Runs:
   1.18, timer 1.00, latches 0.62, cells 0.56 and decoder 0.17.
 - W5: `signoff sim signoff/reiquad.toml seu --corner C` at each corner, no flips at any.
 - W6: `signoff sim signoff/reiquad.toml write_margin --corner C --samples 30` at ss_cold and sf_cold.
+- E1 to E6: with the tile listed in signoff/reiquad.toml with its layout (commit fe48c08), so that the benches
+  simulate its extraction and the wire loads above it cover 12 rows. E1: `signoff sim signoff/reiquad.toml
+  array_rw --corner tt --samples 0`, 0 bit errors and 0 missing Q edges, CLK to Q 1.32 ns, split at SE 157 mV,
+  unselected word line peak 11.7 mV, about 40 CPU minutes. E2: read_split at sf_cold, 153.8 mV, 0 read errors. E3:
+  power at tt, 0.522 mW. E4: leakage at ff_hot, 81.9 nA a bit, no flipped cells. E1 to E4 ran with the first
+  drawn sense amplifier, before its pairs were redrawn A B A B. E5: `signoff sim signoff/tile.toml sa_offset
+  --corner ff_hot --samples 30` on the redrawn amplifier, sigma 4.86 mV; at tt without mismatch its offset is
+  -0.25 mV (11.5 mV before the redraw). E6: `signoff sim signoff/reiquad.toml sa_offset --corner ff_hot --samples
+  30` on the redrawn amplifier, sigma 4.63 mV and threshold in use 3.97 mV.
 - W7: `signoff sim signoff/reiquad.toml array_rw --corner C --samples 0` at each corner: 0 bit errors and 0
   missing Q edges at each, split at SE 153 to 170 mV, unselected word line peak at most 16.5 mV. The rows
   themselves take two mismatch samples at each of the five corners in CI.
@@ -126,8 +143,8 @@ with the first wire estimates), from the precharge's coupling; no row holds that
 Each block's shortest bench was run once at ff, 1.08 V and 85 C (`--corner ff_hot --at vdd=1.08`), where the first
 cut gave its lowest read SNM. These runs were made with the first wire estimates and the narrower latch inputs of
 the sense amplifier, and have not been repeated on the present design. ss at 1.08 V and -40 C is the ss_cold corner itself. The schematics hold no kit
-resistor or capacitor, so the res and cap corners move nothing until the tile is extracted, and that crossing
-waits for it.
+resistor or capacitor, so the res and cap corners act only on the extracted tile's wiring; no crossing has been run
+on the extracted tile.
 
 | Bench | Figure at ff, 1.08 V, 85 C | Limit |
 |---|---|---|
@@ -146,6 +163,12 @@ the cores with the short benches and with each other and took about 80 minutes o
 minutes with mismatch. The eleven whole-macro runs alone are about 440 CPU minutes, so on 2 cores CI would
 exceed its 120 minutes; that stays a known limit.
 
+A fresh-clone run of fe48c08, with the extracted tile in the macro's benches, failed after 94 minutes on
+2026-12-23: 7 of its 10 array_rw runs passed their 90-minute time-out, while signoff/tile.toml passed. The macro's
+benches went back to the schematic tile, which leaves every input of signoff/reiquad.toml as in the run above.
+signoff/tile.toml alone, with the tests, took 4 minutes on a fresh clone of the landed commit (164 tests passed,
+SIGNOFF PASS tile).
+
 ## Use
 
 The sign-off tool `signoff` must be installed (it is on the project's machines). Only a last line of
@@ -156,11 +179,11 @@ signoff/pending.
 - `make test` runs what CI runs: the project's own tests, then `signoff run` on every configuration in signoff/,
   and prints signoff/pending.
 
-Both build the control netlist (Yosys onto the kit's cells), the tile's one-file schematic and the array decks
-first. PDK_ROOT must point at the folder that holds ihp-sg13g2. `python3 sizing/sweep.py` writes the gm/ID and
-delay tables that the size comments cite, `python3 layout/column_io.py` draws the column periphery, and
-`python3 layout/tile.py` draws the cell and its four by two array
-into build/layout/.
+Both build the control netlist (Yosys onto the kit's cells), the tile's one-file schematic, the tile's GDS and the
+array decks first. PDK_ROOT must point at the folder that holds ihp-sg13g2. `python3 sizing/sweep.py` writes the
+gm/ID and delay tables that the size comments cite. `make layout` (`python3 layout/tile.py`) draws the cell, its
+four by two array and the tile into build/layout/, and `make doc/layout.png` redraws the tile's picture.
+`python3 layout/column_io.py` and `python3 layout/sense_amp.py` write the two periphery blocks alone.
 
 ## Layout of the repository
 
@@ -170,7 +193,7 @@ into build/layout/.
 | rtl, synth | the control logic and its mapping onto the kit's standard cells |
 | benches | ngspice decks and the scripts that generate or judge them |
 | sizing | gm/ID and delay sweeps and their tables |
-| layout | the gdstk scripts of the drawn cell, its array and the column periphery, and the picture script |
+| layout | the gdstk scripts of the cell, its array, the column periphery, the sense amplifier and the tile, and the picture script |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | tests of the project's own measurement and generation code |
 | doc | design review, design failures, layout picture |

@@ -224,7 +224,7 @@ the word line.
   the io block (1.79 pJ a cycle against 1.22), and an array run now takes about 35 minutes at tt against 30. CI on a fresh clone took 83 minutes on 8 cores
   against the plan's 80 (61 before), and array_cpu stays in signoff/pending.
 
-## The sense amplifier's layout was not finished
+## The sense amplifier's layout was not finished at the first attempt
 
 The column periphery (layout/column_io.py, 7.80 by 15.20 um) is drawn, with zero DRC errors and an LVS match in a
 scratch configuration outside CI. The sense amplifier's layout was begun with every device placed and both pairs
@@ -236,4 +236,51 @@ schematic's 21), so it is not committed, and the tile stays undrawn in signoff/t
   joined only through a label, which LVS reads as an open port, and are now tied by a Metal2 strap. In the sense
   amplifier, one A B B A diffusion per pair would give fn 1.7 times fp's drain area, so each pair is two mirrored
   diffusions.
-- Next: wire the sense amplifier's latch stage, then draw the tile from the three blocks.
+- Fix: layout/sense_amp.py draws it anew in 7.80 by 26.65 um, with the kit's inverters, NAND latch and Q buffer in
+  two rows at the bottom (placed from the kit's GDS without their labels) and every pair in one diffusion between
+  source heads. It has zero DRC errors and matches in LVS, alone and in the tile (signoff/tile.toml, in CI).
+
+## The drawn sense amplifier had an 11.5 mV systematic offset
+
+The first drawn amplifier passed DRC and LVS, and its extraction in the tile gave a systematic offset of 11.5 mV
+at tt without mismatch (threshold in use 12.25 mV, `signoff sim signoff/tile.toml sa_offset --corner tt --samples
+0`). The row on the threshold in use allows a mean of 5 mV over the samples, and the sigma alone takes about 4.
+
+- Cause: unequal wiring on the amplifier's internal pairs. Extracted, fn carried 4.52 fF and fp 3.19, y1 3.13 and
+  y2 2.74, outp 3.35 and outn 2.98. Capacitors added one at a time to a copy of the extracted netlist showed about
+  5 mV of offset per fF on fn or fp and 4 mV per fF on y1, y2, outp or outn. Both pairs were A B B A, which put
+  fn on the outer fingers and fp on the inner ones. Their routes then differ in shape, and fn's also ran down the
+  left edge beside the vss strap.
+- Fix: both pairs are now A B A B, so that the two halves are mirror images with fn and fp exchanged. Each route is
+  drawn as the mirror image of its partner's: fn down the left edge and fp down the right, y1 and y2 leaving their
+  buses from the same level, the gates of XP3 and XP4 contacted below them on wires of equal length. The input
+  gate buses moved to Metal3, clear of the drain buses, where fp had coupled 0.46 fF to dlb against fn's 0.19 to
+  dl. The vss strap moved to Metal4. Extracted, fn now carries 3.50 fF and fp 3.62, y1 and y2 2.92 each, outp 3.21
+  and outn 3.20. The systematic offset at tt is -0.25 mV. At ff_hot, 30 samples, the tile's sigma is 4.86 mV (run
+  E5) and the threshold in use 3.97 mV (run E6).
+- Left as drawn: the eight input fingers fill the slice, so the input pair has no end dummies. A and B each have
+  one end finger, so an edge effect moves both alike. The plan asked for dummies.
+
+## The read split bench lost its read current
+
+read_split integrated the current of the access devices N5 and N6 of the measured cell to print a read current.
+On the extracted tile the run stopped with no figure, because the netlist is flat and its devices are named X0,
+X1 and so on in the order of extraction.
+
+- Fix: the probe and the two read-current figures are gone from read_split, since no row judged them. The Python
+  model will take the cell current from its own block runs on the cell's schematic.
+
+## The array runs on the extracted tile passed CI's time-out
+
+With the tile listed in signoff/reiquad.toml with its layout, every macro bench simulated eight extracted tiles.
+One array run at tt alone was correct (0 bit errors, CLK to Q 1.32 ns, run E1) and took about 40 CPU minutes
+against 35 on the schematic tile. In a fresh-clone CI of that commit, 7 of the 10 array_rw runs had not finished
+after their 90 minutes, and the run failed after 94 minutes.
+
+- Cause: the extraction adds every wire capacitor of eight tiles to a run that already took most of CI. The eleven
+  array-class runs started together on 8 cores with the short benches, and a scratch array run of ours shared the
+  cores for its first hour.
+- Fix, for now: the macro's benches went back to the schematic tile with its wire estimates, which CI had passed,
+  and the tile's DRC, LVS, extraction and row stay in CI through signoff/tile.toml. The extracted tile returns to
+  the array once the array runs are cheaper (array_cpu and tile_in_array in the pending list).
+
