@@ -29,7 +29,7 @@ build/tile/tile.sp: $(TILE_CELLS)
 	cat $(TILE_CELLS) | grep -v -e '^cdl ' -e '^cdlb ' > $@
 
 # LAYOUT
-# The tile's GDS is built ahead of every configuration, since the array runs simulate its extraction.
+# The tile's GDS is built ahead of every configuration, which checks and extracts it.
 LAYOUT = layout/draw.py layout/quatro10t.py layout/column_io.py layout/sense_amp.py layout/tile.py
 
 layout: build/layout/tile.gds
