@@ -166,8 +166,9 @@ exceed its 120 minutes; that stays a known limit.
 A fresh-clone run of fe48c08, with the extracted tile in the macro's benches, failed after 94 minutes on
 2026-12-23: 7 of its 10 array_rw runs passed their 90-minute time-out, while signoff/tile.toml passed. The macro's
 benches went back to the schematic tile, which leaves every input of signoff/reiquad.toml as in the run above.
-signoff/tile.toml alone, with the tests, took 4 minutes on a fresh clone of the landed commit (164 tests passed,
-SIGNOFF PASS tile).
+A fresh-clone run of 3398b7a (that state, with the drawn tile in signoff/tile.toml) then took 4674 s (78 minutes)
+on 8 cores on 2026-12-23: 164 tests passed, reiquad OPEN with every failing item on the pending list, and SIGNOFF
+PASS for the tile.
 
 ## Use
 
