@@ -150,9 +150,7 @@ def test_array_is_as_printed(drawn):
 
 
 def test_tile_shows_exactly_its_schematic_ports():
-    sys.path.insert(0, str(ROOT / "layout"))
-    import sense_amp
-    top = tile.assemble(sense_amp.draw().cell, sense_amp.HEIGHT)
+    top = tile.assemble(tile.sense_amp.draw().cell, tile.sense_amp.HEIGHT)
     texts = [label.text for label in top.get_labels()]
     schematic = (ROOT / "cells" / "tile.sp").read_text()
     assert sorted(texts) == sorted(re.search(r"^\.subckt tile (.+)$", schematic, re.M).group(1).split())
