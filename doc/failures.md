@@ -283,4 +283,11 @@ after their 90 minutes, and the run failed after 94 minutes.
 - Fix, for now: the macro's benches went back to the schematic tile with its wire estimates, which CI had passed,
   and the tile's DRC, LVS, extraction and row stay in CI through signoff/tile.toml. The extracted tile returns to
   the array once the array runs are cheaper (array_cpu and tile_in_array in the pending list).
+- A second attempt, which this state of the project does not hold until a CI passes with it: the extracted tile
+  in the macro's benches, with steps of up to 1 ns in the array deck (5% less CPU), the write chain of the timer,
+  end stripes on the input pair and the logic benches. Alone, an array run at ss_cold took 32 CPU minutes. In its fresh-clone CI
+  of 2026-12-24 (twenty runs on 8 cores), 9 of the 10 array_rw runs passed their 90 minutes after about 48 CPU
+  minutes each, half as much again as alone, because the runs share the caches and the memory bus; the tenth and
+  array_distinct finished with 0 bit errors, and every other check passed or was pending. Fewer runs at once is
+  the next attempt.
 
