@@ -285,10 +285,11 @@ after their 90 minutes, and the run failed after 94 minutes.
   the array once the array runs are cheaper (array_cpu and tile_in_array in the pending list).
 - A second attempt, which this state of the project does not hold until a CI passes with it: the extracted tile
   in the macro's benches, with steps of up to 1 ns in the array deck (5% less CPU), the write chain of the timer,
-  end stripes on the input pair and the logic benches. Alone, an array run at ss_cold took 32 CPU minutes. In its fresh-clone CI
-  of 2026-12-24 (twenty runs on 8 cores), 9 of the 10 array_rw runs passed their 90 minutes after about 48 CPU
-  minutes each, half as much again as alone; the tenth and array_distinct finished with 0 bit errors, and every
-  other check passed or was pending. Sharing the cores explains about 12% of it: the first 200 ns of the array run
-  at tt took 334 s of CPU each with 12 copies on the 8 cores and 375 s with 20. The rest, from mismatch or from
-  the write chain, is not measured yet.
+  end stripes on the input pair and the logic benches. Alone, an array run at ss_cold without mismatch took 32 CPU
+  minutes (`signoff sim signoff/reiquad.toml array_rw --corner ss_cold --samples 0 -j 1`, 2026-12-24). In the
+  fresh-clone CI of that state (commit 8b39e26, 2026-12-24, twenty runs on 8 cores), 9 of the 10 array_rw runs
+  passed their 90 minutes after about 48 CPU minutes each; the tenth and array_distinct finished with 0 bit
+  errors, and every other check passed or was pending. Sharing the cores explains about 12% of it: the first
+  200 ns of the tt array deck, run by hand with ngspice as 12 and then 20 copies on the 8 cores, took 334 s and
+  375 s of CPU a copy. The rest, from mismatch or from the write chain, is not measured yet.
 
