@@ -53,12 +53,17 @@ layout/quatro10t.py on the drawn cell) the nearest of those are A/B at 0.72 um, 
 |---|---|---|---|
 | CLK | in | 1 | an access runs while CLK is high |
 | RST_N | in | 1 | asynchronous reset of the input latches, active low |
-| EN | in | 1 | access enable, set up before CLK rises |
+| EN | in | 1 | access enable |
 | WE | in | 1 | 1 writes, 0 reads |
 | A | in | 5 | word address: A[0] picks the column of each slice, A[4:1] the row |
 | D | in | 8 | write data |
 | Q | out | 8 | read data, held through writes and idle cycles until the next read |
 | VDD, VSS | supply | | one macro supply |
+
+A, EN, WE and D change once a cycle, 3 ns before CLK rises, and hold for the rest of the cycle, as every bench
+that clocks the macro drives them (array_rw, array_distinct and power, from 0.1 ns source edges through kit
+buffers); no other input timing is characterised. D must not change just after CLK rises, because the data
+latches close later than CLK: their enable is CLK gated with EN, WE and the dummy word line.
 
 ## Results
 
