@@ -180,7 +180,9 @@ and then signoff/tile.toml. On 2026-12-24 the fresh-clone `.ci/run` of commit 43
 on 8 cores and exited 0: 164 tests passed, and both configurations were OPEN with every failing item on the pending
 list. signoff/reiquad.toml took 94 minutes of it and signoff/tile.toml about 3. A second fresh-clone run, of
 052f016 (the same design with its documents brought up to date), took 5740 s (95.7 minutes) the same day, with the
-same figures and verdicts.
+same figures and verdicts. A third, of 7e83420 (the same design, with the input timing stated below the port table),
+took 6467 s (107.8 minutes) on 2026-12-25, with the same figures and verdicts; its array runs took 48 to 50 minutes
+each and array_distinct 25, from about 79 minutes in, so CI's margin to its 120 minutes was 12 minutes.
 
 The array runs come first, in row order. Eight of them had a core each and took 43 to 45 minutes, and the last two
 (fs_hot) started when those ended, beside the short benches, and ended about 89 minutes in. array_distinct, whose

@@ -326,3 +326,6 @@ passed its time-out.
 - Not mended: CI stays under its 120 minutes on 8 cores. The plan's measures for the array's CPU (array_cpu in
   signoff/pending) and the power redesign, which removes the rail dip and its gates, are the next chances to cut
   it.
+- Later: a fresh-clone `.ci/run` of 7e83420, the same design, took 6467 s (107.8 minutes) on 2026-12-25 and passed
+  with the same figures. Its array runs took 48 to 50 minutes each with all eight cores busy, and array_distinct
+  started at about 79 minutes, so the same work varies by 12 minutes between runs and left 12 minutes of margin.
