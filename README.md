@@ -184,12 +184,13 @@ same figures and verdicts. A third, of 7e83420 (the same design, with the input 
 took 6467 s (107.8 minutes) on 2026-12-25, with the same figures and verdicts; its array runs took 48 to 50 minutes
 each and array_distinct 25, from about 79 minutes in, so CI's margin to its 120 minutes was 12 minutes.
 
-The array runs come first, in row order. Eight of them had a core each and took 43 to 45 minutes, and the last two
-(fs_hot) started when those ended, beside the short benches, and ended about 89 minutes in. array_distinct, whose
-row is the project's and so comes after the locked rows, started after the short benches, at about 72 minutes, and
-took 23 minutes. An array run with mismatch on a fully loaded machine takes about 44 CPU minutes, against 32 alone
-without mismatch (RV4 in the design review), so ten of them are two waves on 8 cores. On 2 cores CI would exceed
-its 120 minutes, which stays a known limit (array_cpu in signoff/pending).
+The array runs come first, in row order. In the run of 43debf2 eight of them had a core each and took 43 to 45
+minutes, and the last two (fs_hot) started when those ended, beside the short benches, and ended about 89 minutes
+in. array_distinct, whose row is the project's and so comes after the locked rows, started after the short benches,
+at about 72 minutes, and took 23 minutes. An array run with mismatch on a fully loaded machine takes 43 to 50 CPU
+minutes (the CI runs of 43debf2 and 7e83420), against 32 alone without mismatch (RV4 in the design review), so ten
+of them are two waves on 8 cores. On 2 cores CI would exceed its 120 minutes, which stays a known limit (array_cpu
+in signoff/pending).
 
 ## Use
 
