@@ -175,22 +175,26 @@ extracted tile's wiring, and no crossing of them against the MOS corners has bee
 
 ### CI
 
-`make test` in a fresh clone runs the tests and `signoff run -j 8` (the number of cores) on signoff/reiquad.toml
-and then signoff/tile.toml. On 2026-12-24 the fresh-clone `.ci/run` of commit 43debf2 took 5910 s (98.5 minutes)
-on 8 cores and exited 0: 164 tests passed, and both configurations were OPEN with every failing item on the pending
-list. signoff/reiquad.toml took 94 minutes of it and signoff/tile.toml about 3. A second fresh-clone run, of
-052f016 (the same design with its documents brought up to date), took 5740 s (95.7 minutes) the same day, with the
-same figures and verdicts. A third, of 7e83420 (the same design, with the input timing stated below the port table),
-took 6467 s (107.8 minutes) on 2026-12-25, with the same figures and verdicts; its array runs took 48 to 50 minutes
-each and array_distinct 25, from about 79 minutes in, so CI's margin to its 120 minutes was 12 minutes.
+`make test` in a fresh clone runs the tests and `signoff run -j 8` (the number of cores) on signoff/reiquad.toml and
+then signoff/tile.toml. On 2026-12-24 the fresh-clone `.ci/run` of commit 43debf2 took 5910 s (98.5 minutes) on 8
+cores and exited 0: 164 tests passed, and both configurations were OPEN with every failing item on the pending list.
+signoff/reiquad.toml took 94 minutes of it and signoff/tile.toml about 3. A second fresh-clone run, of 052f016 (the
+same design with its documents brought up to date), took 5740 s (95.7 minutes) the same day, with the same figures
+and verdicts. A third, of 7e83420 (the same design, with the input timing stated below the port table), cloned
+outside the work area so that signoff found no lock to compare, took 6467 s (107.8 minutes) on 2026-12-25, with the
+same figures and verdicts; its array runs took 48 to 50 minutes each and array_distinct 25, from about 79 minutes
+in, so CI's margin to its 120 minutes was 12 minutes. A fourth, of 19229ec (the same design), cloned beside the
+project so that signoff compared the lock (PASS in both configurations), took 6226 s (103.8 minutes) the same day,
+with the same figures and verdicts; its first eight array runs took 52 to 54 minutes, the fs_hot pair 43 to 44 and
+array_distinct 22, from about 80 minutes in.
 
 The array runs come first, in row order. In the run of 43debf2 eight of them had a core each and took 43 to 45
 minutes, and the last two (fs_hot) started when those ended, beside the short benches, and ended about 89 minutes
 in. array_distinct, whose row is the project's and so comes after the locked rows, started after the short benches,
-at about 72 minutes, and took 23 minutes. An array run with mismatch on a fully loaded machine takes 43 to 50 CPU
-minutes (the CI runs of 43debf2 and 7e83420), against 32 alone without mismatch (RV4 in the design review), so ten
-of them are two waves on 8 cores. On 2 cores CI would exceed its 120 minutes, which stays a known limit (array_cpu
-in signoff/pending).
+at about 72 minutes, and took 23 minutes. An array run with mismatch on a fully loaded machine takes 43 to 54 CPU
+minutes (the CI runs of 43debf2, 7e83420 and 19229ec), against 32 alone without mismatch (RV4 in the design review),
+so ten of them are two waves on 8 cores. On 2 cores CI would exceed its 120 minutes, which stays a known limit
+(array_cpu in signoff/pending).
 
 ## Use
 

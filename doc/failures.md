@@ -329,3 +329,5 @@ passed its time-out.
 - Later: a fresh-clone `.ci/run` of 7e83420, the same design, took 6467 s (107.8 minutes) on 2026-12-25 and passed
   with the same figures. Its array runs took 48 to 50 minutes each with all eight cores busy, and array_distinct
   started at about 79 minutes, so the same work varies by 12 minutes between runs and left 12 minutes of margin.
+  One of 19229ec, the same design, took 6226 s (103.8 minutes) the same day, with its first eight array runs
+  at 52 to 54 minutes each.
